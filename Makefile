@@ -1,0 +1,33 @@
+# leewaytune build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/leewaytune.toml
+
+.PHONY: all gmid test check signoff calibration-tt pending clean
+
+all: cosim
+
+include rtl/rtl.mk
+
+gmid:
+	$(PYTHON) gmid/sweep.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# whole circuit at typical, one run
+calibration-tt: cosim
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt
+
+signoff: all
+	$(SIGNOFF) lock
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+check: test pending signoff
+
+clean:
+	rm -rf build

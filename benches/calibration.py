@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+"""Whole-circuit calibration bench: leewaytune from en to ready, then the slave's AC at the final tune."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.corner import MeasurementError, corner_error_pct, corner_hz, first_rise, window_average  # noqa: E402
+
+ROOT = Path.cwd()
+CELLS = ROOT / "cells"
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+EN_RISE = 2e-6
+CLOCK = 1e-6
+SETTLE_AFTER_READY = 20e-6
+READY_BUDGET = 300e-6
+TONE_PHASE_DEG = float(os.environ.get("LEEWAYTUNE_TONE_PHASE_DEG", "0"))
+CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
+TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
+SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
+
+
+def run(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or SPICE_ERROR.search(done.stdout + done.stderr):
+        sys.exit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+
+
+def columns(path, count):
+    """The y columns of an ngspice wrdata file with a shared scale (set wr_singlescale)."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != count + 1:
+        sys.exit(f"{path} has {data.shape[1]} columns, not {count + 1}")
+    return data[:, 0], [data[:, index + 1] for index in range(count)]
+
+
+def includes(header, netlist):
+    parents = [CELLS / "rmos.spice", CELLS / "biquad.spice", CELLS / "master.spice", CELLS / "leewaytune.spice"]
+    lines = [f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
+    return "\n".join(lines + [f".include {path}" for path in parents])
+
+
+def transient(folder, header, netlist, vdd):
+    stop = EN_RISE + READY_BUDGET + SETTLE_AFTER_READY - 20e-6
+    vvp = ROOT / "build" / "cal_ctrl.vvp"
+    if not vvp.exists():
+        sys.exit(f"{vvp} is missing; run make cosim first")
+    link = folder / "cal_ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+    probes = ["v(vtune)", "v(ready)", *(f"v({pin})" for pin in CODE_PINS + TRIM_PINS), "i(vsupply)"]
+    text = f"""* leewaytune calibration, whole circuit from en
+{includes(header, netlist)}
+.model cal_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["./cal_ctrl.vvp"])
+.options method=trap reltol=2e-3
+
+* supply and bias from the bench
+vsupply vdd 0 pwl(0 0 1u {vdd})
+iref 0 ibias 10u
+vclk clks 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
+rclk clks clk 100
+ven ens 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 2e-9} {vdd})
+ren ens en 100
+
+* signal input idle at the common mode, tone at 200 kHz, 1 kOhm per side
+vcmin cmin 0 {vdd / 4}
+rinp cmin inp 1k
+rinn cmin inn 1k
+vtonep tps 0 sin({vdd / 4} 0.1 200k 0 0 {TONE_PHASE_DEG})
+vtonen tns 0 sin({vdd / 4} -0.1 200k 0 0 {TONE_PHASE_DEG})
+rtonep tps tonep 1k
+rtonen tns tonen 1k
+
+xtop vdd 0 inp inn tonep tonen clk en ibias outp outn vcm ready {' '.join(CODE_PINS)} {' '.join(TRIM_PINS)} leewaytune
+coutp outp 0 2p
+coutn outn 0 2p
+cvcm vcm 0 1p
+vtune_probe vtune xtop.vtune 0
+
+.tran 20n {stop} uic
+.control
+set wr_singlescale
+save v(xtop.vtune) v(ready) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
+run
+wrdata transient.txt v(xtop.vtune) v(ready) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
+rusage totiter
+.endc
+.end
+"""
+    text = text.replace("vtune_probe vtune xtop.vtune 0\n", "")
+    run(folder, "transient", text)
+    return columns(folder / "transient.txt", len(probes))
+
+
+def ac(folder, header, netlist, vdd, vtune, trim):
+    shorts = [vdd if not (trim >> bit) & 1 else 0 for bit in range(4)]
+    text = f"""* leewaytune slave response at the calibrated tune
+{includes(header, netlist)}
+
+vsupply vdd 0 {vdd}
+iref 0 ibias 10u
+ven en 0 {vdd}
+venb enb 0 0
+xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux vdd 0 bias
+vtune vtune 0 {vtune}
+vsh0 sh0 0 {shorts[0]}
+vsh1 sh1 0 {shorts[1]}
+vsh2 sh2 0 {shorts[2]}
+vsh3 sh3 0 {shorts[3]}
+vmux mux 0 0
+vmuxb muxb 0 {vdd}
+
+* differential drive through 1 kOhm per side, tone pins idle
+vinp sp 0 dc {vdd / 4} ac 0.5
+vinn sn 0 dc {vdd / 4} ac 0.5 180
+rinp sp inp 1k
+rinn sn inn 1k
+vtp tonep 0 {vdd / 4}
+vtn tonen 0 {vdd / 4}
+xslave inp inn tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm iboa1 iboa2 vdd 0 biquad
+coutp outp 0 2p
+coutn outn 0 2p
+
+.control
+set wr_singlescale
+ac dec 100 1k 2meg
+let gain = mag(v(outp) - v(outn))
+let arg = phase(v(outp) - v(outn))
+wrdata response.txt gain arg
+.endc
+.end
+"""
+    run(folder, "response", text)
+    frequency, (gain, _) = columns(folder / "response.txt", 2)
+    return frequency, gain
+
+
+def bits(values, vdd):
+    code = 0
+    for value in values:
+        if min(abs(value), abs(value - vdd)) > 0.2 * vdd:
+            sys.exit(f"a code pin sits at {value:.3f} V, neither 0 nor 1")
+        code = 2 * code + (value > vdd / 2)
+    return code
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    time, (vtune, ready, *pins, supply) = transient(folder, header, netlist, vdd)
+    code = bits([pin[-1] for pin in pins[:5]], vdd)
+    trim = bits([pin[-1] for pin in pins[5:]], vdd)
+    print(f"code = {code}")
+    print(f"trim = {trim}")
+    try:
+        ready_at = first_rise(time, ready, vdd / 2, after=EN_RISE)
+    except MeasurementError:
+        print("ready never rose; no corner, ready time or current is measured")
+        return 1
+    print(f"ready_us = {(ready_at - EN_RISE) * 1e6:.3f}")
+    end = time[-1]
+    print(f"idd_ready_ua = {-window_average(time, supply, ready_at + 2e-6, end) * 1e6:.2f}")
+    tune = window_average(time, vtune, end - 20 * CLOCK, end)
+    print(f"vtune_v = {tune:.4f}")
+
+    frequency, gain = ac(folder, header, netlist, vdd, tune, trim)
+    corner = corner_hz(frequency, gain)
+    print(f"corner_khz = {corner / 1e3:.3f}")
+    print(f"dc_gain = {gain[0]:.5f}")
+    print(f"corner_error_pct = {corner_error_pct(corner):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

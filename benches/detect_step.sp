@@ -1,0 +1,79 @@
+detect_step: one fine step of the detectors and comparator, output 3 mV above and below the reference
+
+* The detectors hold negative peaks, so the output detector follows outn and the
+* divider is turned round (p on tonen) to put its tap in phase with tonen. The
+* comparator then reads high when the output amplitude exceeds the reference.
+
+.param vcm={vdd/4}
+.param amp_out=0.071
+
+* tone through 1 kohm per side, divider across the pins
+vtonep tonep_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 0) ac 1
+vtonen tonen_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 180) ac 1 180
+rtonep tonep_source tonep 1k
+rtonen tonen_source tonen 1k
+xdivider tonen tonep tap 0 divider
+
+* output path, lagging the tone by 90 degrees, into 2 pF
+vout out_source 0 dc {vcm+amp_out} sin({vcm} {amp_out} 200k 0 0 90) ac 1
+rout out_source outn 1k
+cload outn 0 2p
+
+* reset released 1.875 us after the output peak at 42.5 us, strobe 10 us later
+* This starts the window midway between an output peak and the next reference
+* peak, so each detector sees exactly two whole peaks and no tail of a third.
+vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0)
+vclk clk_source 0 pwl(0 0 54.375u 0 54.376u {vdd})
+xrst rst rst_source vdd 0 sg13g2_buf_1
+xrstb rstb rst_source vdd 0 sg13g2_inv_1
+xclk clk clk_source vdd 0 sg13g2_buf_1
+
+vdd vdd 0 {vdd}
+iref ib_ref 0 5u
+iout ib_out 0 5u
+icmp ib_cmp 0 5u
+
+xref tap hold_ref rst rstb ib_ref vdd_blocks 0 peak_detector
+xout outn hold_out rst rstb ib_out vdd_blocks 0 peak_detector
+xcmp hold_ref hold_out clk decision ib_cmp vdd_blocks 0 comparator
+xload decision_b decision vdd 0 sg13g2_inv_1
+
+* supply current of the three blocks alone
+vmeasure vdd vdd_blocks 0
+
+.control
+set num_threads=1
+save tonep tonen outn
+ac lin 1 200k 200k
+let ref_amp = 0.1*vecmax(mag(v(tonep)-v(tonen))/2)/sqrt(2)
+let out_gain = vecmax(mag(v(outn)))
+let amp = (ref_amp + 0.003)/out_gain
+set plus = $&amp
+let amp = (ref_amp - 0.003)/out_gain
+set minus = $&amp
+
+save decision hold_ref hold_out clk vdd i(vmeasure) xcmp.op
+alterparam amp_out = $plus
+reset
+tran 20n 54.6u 0 20n
+meas tran hold_ref_mv find v(hold_ref) at=54.3u
+meas tran hold_out_mv find v(hold_out) at=54.3u
+meas tran decision_plus find v(decision) at=54.6u
+meas tran t_decide when v(xcmp.op)=0.6 fall=1 from=54.375u
+meas tran idle_ua avg i(vmeasure) from=50u to=54u
+let decision_ns = (t_decide - 54.375e-6)*1e9
+* latch decision, timed from the clk edge at 54.375 us
+let hold_difference_mv = 1000*(hold_ref_mv - hold_out_mv)
+print decision_plus decision_ns hold_difference_mv idle_ua
+destroy all
+
+alterparam amp_out = $minus
+reset
+tran 20n 54.6u 0 20n
+meas tran hold_ref_mv find v(hold_ref) at=54.3u
+meas tran hold_out_mv find v(hold_out) at=54.3u
+meas tran decision_minus find v(decision) at=54.6u
+let hold_difference_mv = 1000*(hold_ref_mv - hold_out_mv)
+print decision_minus hold_difference_mv
+.endc
+.end

@@ -1,0 +1,120 @@
+* leewaytune slave output noise, 1 kHz to 1 MHz, vtune held at the 200 kHz corner
+
+.include ../cells/rmos.spice
+.include ../cells/biquad.spice
+.param vdd=1.2
+
+* supplies, references and bias
+vdd vdd 0 {vdd}
+vcm vcmsrc 0 {vdd/4}
+rcm vcmsrc vcm 10k
+ib1 ib1 0 5u
+ib2 ib2 0 5u
+
+* source, 1 kOhm a side, tone port idle at VCM
+vsp insp 0 dc {vdd/4} ac 0
+vsn insn 0 dc {vdd/4} ac 0
+rsp insp sigp 1k
+rsn insn sign 1k
+rtp vcm tonep 1k
+rtn vcm tonen 1k
+
+* tune voltage and trim lines, set by the search below
+vvt vtune 0 0.7
+vsh0 sh0 0 {vdd}
+vsh1 sh1 0 {vdd}
+vsh2 sh2 0 {vdd}
+vsh3 sh3 0 0
+vmux mux 0 0
+vmuxb muxb 0 {vdd}
+
+* filter and sampling load
+xdut sigp sign tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm ib1 ib2 vdd 0 biquad
+cop outp 0 2p
+con outn 0 2p
+
+* trim reference string and MIM, for the trim rule
+vrp rpa rpb dc 0 ac 1
+vrb rpb 0 {vdd/4}
+xrp rpa rpb vtune vdd vdd vdd 0 vdd 0 rmos units=7
+vcp cpa 0 dc 0 ac 1
+xcp0 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp1 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp2 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp3 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp4 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp5 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp6 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp7 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp8 cpa 0 cap_cmim w=25.77u l=25.77u
+xcp9 cpa 0 cap_cmim w=25.77u l=25.77u
+
+* KLU gives wrong .noise results in this ngspice, so the sparse solver is used
+.options sparse
+
+.control
+set num_threads=1
+op
+let vddv = v(vdd)
+set vddv = "$&vddv"
+
+* trim by the logic's rule: nearest step to poly = 0.85 of the target at this corner
+ac lin 1 1k 1k
+let rp8 = 1/mag(i(vrp))
+let c10 = mag(i(vcp))/(2*pi*1k)
+let rtarget = 1/(2*pi*200k*c10)
+let code = floor((0.85*rtarget/rp8 - 0.72)/0.035 + 0.5)
+if code > 15
+  let code = 15
+end
+if code < 0
+  let code = 0
+end
+let bit3 = floor(code/8)
+let bit2 = floor((code - 8*bit3)/4)
+let bit1 = floor((code - 8*bit3 - 4*bit2)/2)
+let bit0 = code - 8*bit3 - 4*bit2 - 2*bit1
+let s0 = $vddv*(1 - bit0)
+let s1 = $vddv*(1 - bit1)
+let s2 = $vddv*(1 - bit2)
+let s3 = $vddv*(1 - bit3)
+alter vsh0 dc = $&s0
+alter vsh1 dc = $&s1
+alter vsh2 dc = $&s2
+alter vsh3 dc = $&s3
+set trimcode = "$&code"
+print code
+
+* vtune for a 200 kHz corner, bisection
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = -0.5
+set lo = 0.4
+set hi = "$vddv"
+let k = 0
+repeat 13
+  let mid = ($lo + $hi)/2
+  set midv = "$&mid"
+  alter vvt dc = $&mid
+  ac dec 40 1k 2meg
+  let hdb = db(v(outp) - v(outn))
+  meas ac g0 find hdb at=1k
+  let lim = g0 - 3.0103
+  meas ac f3 when hdb=lim
+  if f3 < 200k
+    set lo = "$midv"
+  else
+    set hi = "$midv"
+  end
+end
+let vt = ($lo + $hi)/2
+alter vvt dc = $&vt
+print vt
+alter @vsp[acmag] = 0
+alter @vsn[acmag] = 0
+
+* differential output noise, integrated over the band by ngspice
+noise v(outp,outn) vsp dec 100 1k 1meg
+let uvrms = onoise_total*1e6
+echo "output_uvrms = $&uvrms"
+.endc
+.end

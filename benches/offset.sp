@@ -1,0 +1,87 @@
+offset: detector pair and comparator, input-referred at the 71 mV peak
+
+* The detectors hold negative peaks, so the output detector follows outn and the
+* divider is turned round (p on tonen) to put its tap in phase with tonen. The
+* comparator then reads high when the output amplitude exceeds the reference.
+
+.param vcm={vdd/4}
+.param amp_out=0.071
+
+* tone through 1 kohm per side, divider across the pins
+vtonep tonep_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 0) ac 1
+vtonen tonen_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 180) ac 1 180
+rtonep tonep_source tonep 1k
+rtonen tonen_source tonen 1k
+xdivider tonen tonep tap 0 divider
+
+* output path, lagging the tone by 90 degrees, into 2 pF
+vout out_source 0 dc {vcm+amp_out} sin({vcm} {amp_out} 200k 0 0 90) ac 1
+rout out_source outn 1k
+cload outn 0 2p
+
+* reset released 1.875 us after the output peak at 42.5 us, strobe 10 us later
+* This starts the window midway between an output peak and the next reference
+* peak, so each detector sees exactly two whole peaks and no tail of a third.
+vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0)
+vclk clk_source 0 pwl(0 0 54.375u 0 54.376u {vdd})
+xrst rst rst_source vdd 0 sg13g2_buf_1
+xrstb rstb rst_source vdd 0 sg13g2_inv_1
+xclk clk clk_source vdd 0 sg13g2_buf_1
+
+vdd vdd 0 {vdd}
+iref ib_ref 0 5u
+iout ib_out 0 5u
+icmp ib_cmp 0 5u
+
+xref tap hold_ref rst rstb ib_ref vdd 0 peak_detector
+xout outn hold_out rst rstb ib_out vdd 0 peak_detector
+xcmp hold_ref hold_out clk decision ib_cmp vdd 0 comparator
+xload decision_b decision vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+save tonep tonen outn
+ac lin 1 200k 200k
+let pin_gain = mag(v(tonep)-v(tonen))/2
+let out_gain = mag(v(outn))
+let ref_amp = 0.1*vecmax(pin_gain)/sqrt(2)
+let out_gain = vecmax(out_gain)
+let low = ref_amp/out_gain - 0.008
+let high = ref_amp/out_gain + 0.008
+set ref_amp = $&ref_amp
+set out_gain = $&out_gain
+set low = $&low
+set high = $&high
+
+* bisection kept in shell variables, because every tran opens a new plot
+save decision vdd
+set flips = 0
+repeat 10
+  let mid = ($low + $high)/2
+  set mid = $&mid
+  alterparam amp_out = $mid
+  reset
+  tran 20n 54.6u 0 20n
+  let level = v(decision)[length(v(decision)) - 1] - 0.5*v(vdd)[0]
+  if level > 0
+    set high = $mid
+    let count = $flips + 1
+    set flips = $&count
+  else
+    set low = $mid
+  end
+  destroy all
+end
+
+if $flips = 0
+  echo "error: the comparator never read high, offset above +8 mV"
+  quit 1
+end
+if $flips = 10
+  echo "error: the comparator always read high, offset below -8 mV"
+  quit 1
+end
+let offset_mv = 1000*(($low + $high)/2*$out_gain - $ref_amp)
+print offset_mv
+.endc
+.end

@@ -1,0 +1,49 @@
+* leewaytune bias, VCM ladder and master reference taps
+.subckt bias ibias en enb calon vcm vref vtop ib_oa1 ib_oa2 ib_int ib_fol ib_buft ib_bufr ib_pdo ib_pdr ib_cmp ib_aux vdd vss
+
+* reference diode, 10 uA from the pin
+* gm/ID 13 at 10 uA for L=2u (1.2 uA/um), so two 4u units; the outputs are one unit each for 5 uA
+xmd1 ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmd2 ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+
+* enable clamp
+* With en low the pin is shorted to vss, so the bench source has a path and every mirror gate sits at 0 V.
+xmoff ibias enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* always-on outputs, 5 uA each
+xmo1 ib_oa1 ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmo2 ib_oa2 ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmo3 ib_int ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmo4 ib_fol ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmo5 ib_buft ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmo6 ib_bufr ibias vss vss sg13_lv_nmos w=4u l=2u ng=1
+
+* calibration outputs, gated by calon
+* The gate switch sits in the source so the mirror device keeps its drain voltage.
+xmc1 ib_pdo ibias spdo vss sg13_lv_nmos w=4u l=2u ng=1
+xsc1 spdo calon vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmc2 ib_pdr ibias spdr vss sg13_lv_nmos w=4u l=2u ng=1
+xsc2 spdr calon vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmc3 ib_cmp ibias scmp vss sg13_lv_nmos w=4u l=2u ng=1
+xsc3 scmp calon vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmc4 ib_aux ibias saux vss sg13_lv_nmos w=4u l=2u ng=1
+xsc4 saux calon vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* mirror gate line runs to every block
+cwire_bias ibias vss 20f
+
+* VCM ladder, 160 units of 750 ohm (rppd 1u wide, 2.9 squares a unit)
+* vref sits one unit (VDD/160, 7.5 mV at 1.2 V) below vcm and vtop 13 units above vref (97.5 mV),
+* so the replica NMOS span vcm. Segments are drawn as whole numbers of units in series.
+xsw ltop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xr_top ltop vtop vss rppd w=1u l=311.6u
+xr_mid vtop vcm vss rppd w=1u l=34.6u
+xr_off vcm vref vss rppd w=1u l=2.6u
+xr_bot vref vss vss rppd w=1u l=112.5u
+
+* reference decoupling
+* The switched-capacitor branch takes 0.3 pC from vtop and returns it to vref every clock.
+xcvtop vtop vss cap_cmim w=40u l=40u
+xcvref vref vss cap_cmim w=40u l=40u
+xcvcm vcm vss cap_cmim w=40u l=40u
+.ends bias

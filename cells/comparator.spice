@@ -1,0 +1,55 @@
+* Clocked comparator: resistively loaded PMOS preamp, StrongARM latch, NAND set-reset latch
+
+.subckt comparator inp inn clk out ib vdd vss
+
+* bias mirror
+xmib ib ib vdd vdd sg13_lv_pmos w=20u l=2u
+* diode for the 5 uA sunk by the bias block, 0.25 uA/um
+xmtail tail ib vdd vdd sg13_lv_pmos w=20u l=2u
+* 5 uA tail, wide so it keeps 0.15 V at slow_cold with a 0.41 V input
+
+* preamp, gain 13, on only while clk is high
+* While clk is low the tail is held at vss, so the pair is off and its gate
+* capacitance sees fixed nodes only. A running pair lets the hold that falls
+* first pull the other down through the shared tail, which shifted the decision
+* by 7 mV at the hold with the output path lagging 90 degrees.
+xmclamp tail clkb vss vss sg13_lv_nmos w=2u l=0.13u
+xm1 an inp tail vdd sg13_lv_pmos w=60u l=5u
+xm2 ap inn tail vdd sg13_lv_pmos w=60u l=5u
+* gm/ID 25 at 2.5 uA, WL = 300 um2 for 0.18 mV sigma(dVt)
+xrlp ap vss vss rppd w=1u l=941u
+xrln an vss vss rppd w=1u l=941u
+* 240 kohm at 255 ohm/sq, output common mode 0.6 V, 0.05 % sigma over 940 um2
+ctail tail vss 20f
+cap ap vss 10f
+can an vss 10f
+
+* latch clock, delayed while the preamp settles
+xclkb clkb clk vdd vss sg13g2_inv_1
+xrdelay clk slow vss rhigh w=0.5u l=125u
+* 400 kohm with 0.5 pF, 200 ns, so the preamp outputs have reached 0.5 V
+xcdelay slow vss cap_cmim w=18.2u l=18.2u
+xdelay1 late slow vdd vss sg13g2_buf_1
+xdelay2 clkd late vdd vss sg13g2_buf_1
+
+* StrongARM latch, reset while clkd is low
+xmt common clkd vss vss sg13_lv_nmos w=8u l=0.13u
+xmi1 x1 ap common vss sg13_lv_nmos w=8u l=0.5u
+xmi2 x2 an common vss sg13_lv_nmos w=8u l=0.5u
+* WL = 4 um2, 2.8 mV sigma(dVt), divided by the preamp gain
+xmn1 op om x1 vss sg13_lv_nmos w=2u l=0.13u
+xmn2 om op x2 vss sg13_lv_nmos w=2u l=0.13u
+xmp1 op om vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp2 om op vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmr1 op clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr2 om clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr3 x1 clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr4 x2 clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* set-reset latch holds the decision through the reset phase
+xnq q op qb vdd vss sg13g2_nand2_1
+xnqb qb om q vdd vss sg13g2_nand2_1
+xbuf out q vdd vss sg13g2_buf_1
+xdummy spare qb vdd vss sg13g2_buf_1
+* balances the load on the two latch nodes
+.ends comparator

@@ -1,0 +1,56 @@
+* leewaytune master: replica string against a switched-capacitor resistor
+.subckt master vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr intout vdd vss
+
+* reference buffers
+* The bank takes 0.3 pC from vtop at every p1. From the ladder's 22 kOhm that dip averages 7 mV, which
+* the replica sees and the sampled bank does not, so the master came out 7 % off. Two-stage followers
+* hold both references within microvolts on average.
+xbt vtop vtopb vtopb ibt vdd vss opamp_int
+xbr vref vrefb vrefb ibr vdd vss opamp_int
+xcdt vtopb vss cap_cmim w=40u l=40u  $ 2.4 pF, 54 mV kick recovered within p1
+xcdr vrefb vss cap_cmim w=40u l=40u
+
+* replica, 28 Ru from vtop into the virtual ground
+xrep vtopb vg vtune sh0 sh1 sh2 sh3 byp vss rmos units=28
+
+* switched-capacitor resistor
+* Left plate goes vtop then vref, right plate vref then vg, so each clock takes Csc (vtop - vref)
+* out of vg against the replica's current and the plate strays see no charge transfer. The transfer
+* is in p1, so after an integrator reset on a rising clock edge the first packet comes before the
+* replica's ramp and the integrator output stays above vref.
+xsl1 left p2 vtopb vss sg13_lv_nmos w=1u l=0.13u ng=1  $ 1.5 kOhm, 6 ns with 3.7 pF
+xsl2 left p1 vrefb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsr1 right p2 vrefb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xsr2 right p1 vg vss sg13_lv_nmos w=1u l=0.13u ng=1  $ 0.6 fC injected, 0.2 % of a packet
+xbank left right b0 b1 b2 b3 b4 half cref vss cap_bank
+
+* integrator
+xoa vrefb vg intout ib vdd vss opamp_int
+xcint vg intout cap_cmim w=25.75u l=25.75u  $ 1 pF, loop gain per clock below 0.85 at fast_cold
+xrn intout rst vg vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrp intout rstb vg vdd sg13_lv_pmos w=2u l=0.13u ng=1
+cwvg vg vss 10f
+
+* sample and hold
+* The integrator carries a 0.34 V sawtooth, so it is sampled once a clock in the gap after the
+* transfer, and the hold node never sees the ramp.
+xsand samp ps lock vdd vss sg13g2_and2_1
+xsinv sampb samp vdd vss sg13g2_inv_1
+xhn intout samp hold vss sg13_lv_nmos w=1u l=0.13u ng=1
+xhp intout sampb hold vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xch hold vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF, settles in the 5 ns pulse
+
+* tune buffer
+* A unity follower keeps the 13 pF of gates off the hold node, so the integrator runs at the vtune
+* level (0.6 to 0.95 V) with its 0.34 V sawtooth below. Its offset is inside the loop. With the
+* load it is the low-pass (0.35 us) that smooths the steps of the hold.
+xfd ibf ibf vdd vdd sg13_lv_pmos w=15u l=1u ng=3  $ 5 uA diode, 0.33 uA/um
+xfm ntl ibf vdd vdd sg13_lv_pmos w=15u l=1u ng=3
+xfn ntl ntl vss vss sg13_lv_nmos w=3u l=2u ng=1  $ gm/ID 12 at 5 uA
+xft tail ntl vss vss sg13_lv_nmos w=3u l=2u ng=1
+xf1 fo1 hold tail vss sg13_lv_nmos w=2u l=1u ng=1  $ gm/ID 15 at 2.5 uA, input from 0.6 V up
+xf2 vtune vtune tail vss sg13_lv_nmos w=2u l=1u ng=1
+xf3 fo1 fo1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1
+xf4 vtune fo1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1  $ output reaches vdd - 0.1 V
+xcv vtune vss cap_cmim w=45u l=45u  $ 3 pF beside about 10 pF of triode gates
+.ends master

@@ -1,0 +1,37 @@
+* R-MOSFET string: poly at a, trim segments, triode NMOS group at the virtual ground b
+.subckt rmos a b vtune sh0 sh1 sh2 sh3 byp vss params: units=7
+
+* Poly length per unit. The fixed part is 0.72 of the nominal poly and one trim step
+* is 0.035 of it. Every piece takes 0.274 um off its length for its two contacts
+* (70 ohm at w = 1 um), so that the strings of 5, 7 and 28 units scale exactly.
+.param lfix={units*26.99u - 0.274u}
+.param lstep={units*1.3122u}
+.param lcon=0.274u
+.param wsw={70u/units}
+
+* fixed poly
+xfix a t3 vss rppd w=1u l={lfix}
+
+* trim segments, 8 4 2 1 steps
+xseg3 t3 t2 vss rppd w=1u l={8*lstep - lcon}
+xseg2 t2 t1 vss rppd w=1u l={4*lstep - lcon}
+xseg1 t1 t0 vss rppd w=1u l={2*lstep - lcon}
+xseg0 t0 mid vss rppd w=1u l={lstep - lcon}
+
+* trim switches, about 50 ohm each at tt for units = 7, width scaled with 1/units to keep their share
+xsw3 t3 sh3 t2 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw2 t2 sh2 t1 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
+
+* triode group, W/L = 8 per unit, sized from the Ron sweep for vtune near 0.72 V at tt
+* and 0.95 V at slow_hot for rho = 0.12
+xtri mid vtune b vss sg13_lv_nmos w=8u l={units*1u}
+
+* bypass of the triode group, a dummy in the slave
+xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
+
+* wire load along the trim row
+cw3 t3 vss 3f
+cwm mid vss 3f
+.ends rmos
