@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -158,6 +159,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     time, (vtune, ready, *pins, supply) = transient(folder, header, netlist, vdd)
+    print(f"transient_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     code = bits([pin[-1] for pin in pins[:5]], vdd)
     trim = bits([pin[-1] for pin in pins[5:]], vdd)
     print(f"code = {code}")

@@ -22,7 +22,7 @@ rload4 vdd ibspare 20k
 xlbr vref lref lref iblloopr vdd 0 opamp_int
 xloa lref lvg loa ibloop vdd 0 opamp_int
 vbreak lout loa dc 0 ac 1
-xlcint lvg lout cap_cmim w=25.75u l=25.75u
+xlcint lvg lout cap_cmim w=36.45u l=36.45u
 xlrep lref lvg ltune vdd vdd vdd 0 0 0 rmos units=28
 vltune ltune 0 0.75
 xlbank lref lvg 0 0 0 0 vdd 0 0 0 cap_bank

@@ -26,31 +26,31 @@ xbank left right b0 b1 b2 b3 b4 half cref vss cap_bank
 
 * integrator
 xoa vrefb vg intout ib vdd vss opamp_int
-xcint vg intout cap_cmim w=25.75u l=25.75u  $ 1 pF, loop gain per clock below 0.85 at fast_cold
+xcint vg intout cap_cmim w=36.45u l=36.45u  $ 2 pF, loop gain per clock below 0.85 at fast_cold, 0.17 V sawtooth
 xrn intout rst vg vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrp intout rstb vg vdd sg13_lv_pmos w=2u l=0.13u ng=1
 cwvg vg vss 10f
 
 * sample and hold
-* The integrator carries a 0.34 V sawtooth, so it is sampled once a clock in the gap after the
+* The integrator carries a 0.17 V sawtooth, so it is sampled once a clock in the gap after the
 * transfer, and the hold node never sees the ramp.
 xsand samp ps lock vdd vss sg13g2_and2_1
 xsinv sampb samp vdd vss sg13g2_inv_1
-xhn intout samp hold vss sg13_lv_nmos w=1u l=0.13u ng=1
-xhp intout sampb hold vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xch hold vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF, settles in the 5 ns pulse
+xhn intout samp hold vss sg13_lv_nmos w=2u l=0.13u ng=1
+xhp intout sampb hold vdd sg13_lv_pmos w=4u l=0.13u ng=1  $ 1 kOhm, settles 0.5 pF in the 5 ns pulse
+xch hold vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF
 
 * tune buffer
 * A unity follower keeps the 13 pF of gates off the hold node, so the integrator runs at the vtune
-* level (0.6 to 0.95 V) with its 0.34 V sawtooth below. Its offset is inside the loop. With the
+* level (0.6 to 0.95 V) with its 0.17 V sawtooth below. Its offset is inside the loop. With the
 * load it is the low-pass (0.35 us) that smooths the steps of the hold.
 xfd ibf ibf vdd vdd sg13_lv_pmos w=15u l=1u ng=3  $ 5 uA diode, 0.33 uA/um
-xfm ntl ibf vdd vdd sg13_lv_pmos w=15u l=1u ng=3
-xfn ntl ntl vss vss sg13_lv_nmos w=3u l=2u ng=1  $ gm/ID 12 at 5 uA
-xft tail ntl vss vss sg13_lv_nmos w=3u l=2u ng=1
-xf1 fo1 hold tail vss sg13_lv_nmos w=2u l=1u ng=1  $ gm/ID 15 at 2.5 uA, input from 0.6 V up
-xf2 vtune vtune tail vss sg13_lv_nmos w=2u l=1u ng=1
-xf3 fo1 fo1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1
-xf4 vtune fo1 vdd vdd sg13_lv_pmos w=3u l=1u ng=1  $ output reaches vdd - 0.1 V
+xfm ntl ibf vdd vdd sg13_lv_pmos w=30u l=1u ng=6  $ 10 uA, so vtune slews 0.8 V/us
+xfn ntl ntl vss vss sg13_lv_nmos w=6u l=2u ng=2  $ gm/ID 12 at 10 uA
+xft tail ntl vss vss sg13_lv_nmos w=6u l=2u ng=2
+xf1 fo1 hold tail vss sg13_lv_nmos w=4u l=1u ng=1  $ gm/ID 15 at 5 uA, input from 0.6 V up
+xf2 vtune vtune tail vss sg13_lv_nmos w=4u l=1u ng=1
+xf3 fo1 fo1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1
+xf4 vtune fo1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1  $ output reaches vdd - 0.1 V
 xcv vtune vss cap_cmim w=45u l=45u  $ 3 pF beside about 10 pF of triode gates
 .ends master

@@ -16,8 +16,8 @@ must settle into a state that draws no supply current.
 Levels
 ------
 
-``vcm`` is VDD/4 (300 mV at 1.2 V). ``vref`` is vcm - 7.5 mV and ``vtop`` is
-vref + 100 mV. Both feed the master only. Logic levels are 0 and ``vdd``, and
+``vcm`` is VDD/4 (300 mV at 1.2 V). ``vref`` is vcm - VDD/160 (7.5 mV at 1.2 V) and
+``vtop`` is vref + 13 VDD/160 (97.5 mV). Both feed the master only, which buffers them. Logic levels are 0 and ``vdd``, and
 every logic input of an analog block is driven by a kit standard cell.
 
 Port tables
@@ -27,18 +27,18 @@ Port tables
 Subcircuit                Ports
 ========================  ==============================================================
 ``rmos``                  ``a b vtune sh0 sh1 sh2 sh3 byp vss`` and parameter ``units``
-``slave_core``            every resistor and MIM capacitor of the slave, both sides
+``slave_core``            ``sigp sign tonep tonen s1p s1n t1p t1n vg1p vg1n o1p o1n vg2p vg2n o2p o2n f3p f3n vtune sh0 sh1 sh2 sh3 vss``
 ``opamp_fd``              ``inp inn outp outn vcm ib vdd vss``
 ``opamp_int``             ``inp inn out ib vdd vss``
 ``biquad``                ``sigp sign tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm ib1 ib2 vdd vss``
-``cap_bank``              ``top bot b0 b1 b2 b3 b4 half cref vss``
-``master``                see ``cells/master.spice``
-``nonoverlap``            ``clk p1 p1b p2 p2b vdd vss``
+``cap_bank``              ``left right b0 b1 b2 b3 b4 half cref vss``
+``master``                ``vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr intout vdd vss``
+``nonoverlap``            ``clk p1 p1b p2 p2b ps vdd vss``
 ``peak_detector``         ``in hold rst rstb ib vdd vss``
 ``divider``               ``p n tap vss``
 ``comparator``            ``inp inn clk out ib vdd vss``
 ``cmp_mux``               ``ap an bp bn sel selb outp outn vdd vss``
-``bias``                  see ``cells/bias.spice``
+``bias``                  ``ibias en enb calon vcm vref vtop ib_oa1 ib_oa2 ib_int ib_fol ib_buft ib_bufr ib_pdo ib_pdr ib_cmp ib_aux vdd vss``
 ``leewaytune``            top level, pins as in the README
 ========================  ==============================================================
 
@@ -56,9 +56,17 @@ only the master uses during the coarse search. The slave ties ``byp`` to
 ``biquad`` takes the tone when ``mux`` is high and the signal when it is low.
 ``outp``/``outn`` drive 2 pF per side in every bench.
 
-``peak_detector`` resets its hold node while ``rst`` is high (``rstb`` is its
-complement). ``divider`` gives ``tap`` = ``n`` + 0.7071 (``p`` - ``n``) for the
-AC part when ``p`` and ``n`` are the two sides of the tone.
+``peak_detector`` holds the negative peak of its input and resets its hold
+node while ``rst`` is high (``rstb`` is its complement). ``divider`` gives
+``tap`` = cm + (29/41) (``p`` - ``n``) / 2 for a differential tone, with six
+units on the side it follows. The top level therefore feeds the output
+detector from ``outn`` and the divider's ``p`` from ``tonen``, so both holds
+peak with ``outp`` and ``tonep``.
+
+``master`` integrates the replica's current against the bank in p1, samples its
+integrator in the pulse ``ps`` after p1 while ``lock`` is high, and drives
+``vtune`` through a unity follower. ``rst`` high shorts the integrator and
+``byp`` high bypasses the replica's NMOS.
 
 ``comparator`` resets while ``clk`` is low, decides on the rising edge, and
 holds ``out`` (high when ``inp`` > ``inn``) until the next rising edge.

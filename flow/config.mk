@@ -10,7 +10,7 @@ export VERILOG_FILES = $(CAL_CTRL_ROOT)/rtl/cal_ctrl.sv
 export SDC_FILE = $(CAL_CTRL_ROOT)/flow/cal_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# both sign-off corners repaired in one session
+# both sign-off corners repaired in one run
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 

@@ -1,0 +1,62 @@
+Master, bias and top-level notes
+================================
+
+These are the failures met while bringing up the master loop, the bias and the
+whole circuit, each with its cause and fix. Every figure here is from a
+schematic run at tt (27 degC, 1.2 V) unless it says otherwise.
+
+Replica saw the bank's reference dip
+------------------------------------
+
+The first master locked with vtune at 0.875 V where the replica sweep asked
+for 0.70 V, so the slave came out about 7 % fast. The bank takes 0.3 pC from
+vtop at every clock. Through the ladder's 22 kOhm the dip recovers within p1,
+so the bank samples the undisturbed vtop, while the replica sees the average,
+which sits 7 mV lower. Two-stage followers (``opamp_int`` as a unity buffer)
+now drive vtop and vref inside the master. The lock then came to 0.704 V,
+within 0.5 % of the replica sweep.
+
+Integrator output ran out of range
+----------------------------------
+
+With the transfer in p2 and a 1 pF integrator, every reset released into the
+replica's ramp first, and the integrator output fell to 0.13 V before the first
+packet. The output stage then left saturation and the virtual ground moved by
+4 to 5 mV, a 5 % error of the replica's current, which moved the coarse search
+by one and a half steps. The transfer now happens in p1, right after the
+rising clock edge that releases the reset, so the sawtooth starts upwards. The
+PMOS follower that shifted vtune up by |VGS| left the integrator near 0.2 V in
+lock. It was replaced by a unity NMOS-input follower, so the integrator runs at
+the vtune level (0.6 to 0.95 V).
+
+Integrator's dynamic error
+--------------------------
+
+The integrator ramps continuously with the replica's current, and a Miller
+op-amp needs an input of I Cc / (Cint gm1) to keep that ramp going, about 4 mV
+at 0.3 uA. That is 4 % of the 100 mV across the replica. The error is the same
+in the coarse search and in lock, so the bank absorbs it, but it shifts the
+chosen trim down by about one step and rho up to about 0.18. It is listed with
+the master's offset in ``signoff/pending`` (master_offset), since an
+auto-zeroed or faster integrator is the fix.
+
+Master loop oscillated
+----------------------
+
+With a 1 pF integrator and a 5 uA follower, the master settled into a period-2
+limit cycle with vtune near 0.95 V and the hold swinging 0.3 V between
+clocks. The follower slewed at 0.38 V/us into 13 pF of gates, far slower than
+the sampled loop, and the 5 ns sample pulse only settled 87 % of the hold
+through the small transmission gate. The follower now runs at 10 uA, the gate
+is twice as wide, and the integrator has 2 pF. The loop then settles without
+overshoot at tt with a time constant of about 10 us.
+
+Whole-circuit run time
+----------------------
+
+The first whole-circuit transient ran at about 15 s of CPU per simulated
+microsecond, so 300 us would take over an hour. PSP evaluations dominate (about
+13 us each, over 400 MOS), and the 1 MHz edges keep the time step short. The
+delay cells of ``nonoverlap`` and the code-pin buffers were removed, and the
+calibration bench uses trapezoidal integration with reltol = 2e-3, which halved
+the iterations in an 8 us comparison.
