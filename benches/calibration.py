@@ -2,37 +2,24 @@
 """Whole-circuit calibration bench: leewaytune from en to ready, then the slave's AC at the final tune."""
 
 import os
-import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.spicerun import ROOT, includes, run, signoff_files  # noqa: E402
 from measure.corner import MeasurementError, corner_error_pct, corner_hz, first_rise, window_average  # noqa: E402
 
-ROOT = Path.cwd()
-CELLS = ROOT / "cells"
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PARENTS = ["rmos", "biquad", "master", "leewaytune"]
 EN_RISE = 2e-6
 CLOCK = 1e-6
 SETTLE_AFTER_READY = 20e-6
 READY_BUDGET = 300e-6
-TONE_PHASE_DEG = float(os.environ.get("LEEWAYTUNE_TONE_PHASE_DEG", "0"))
+TONE_PHASE_DEG = 36.0
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
-SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
-
-
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or SPICE_ERROR.search(done.stdout + done.stderr):
-        sys.exit(f"ngspice failed in {name}; see {folder / (name + '.log')}")
 
 
 def columns(path, count):
@@ -41,12 +28,6 @@ def columns(path, count):
     if data.shape[1] != count + 1:
         sys.exit(f"{path} has {data.shape[1]} columns, not {count + 1}")
     return data[:, 0], [data[:, index + 1] for index in range(count)]
-
-
-def includes(header, netlist):
-    parents = [CELLS / "rmos.spice", CELLS / "biquad.spice", CELLS / "master.spice", CELLS / "leewaytune.spice"]
-    lines = [f".include {header}", f".include {netlist}", f".include {STDCELLS}"]
-    return "\n".join(lines + [f".include {path}" for path in parents])
 
 
 def transient(folder, header, netlist, vdd):
@@ -59,9 +40,9 @@ def transient(folder, header, netlist, vdd):
     link.symlink_to(vvp)
     probes = ["v(vtune)", "v(ready)", *(f"v({pin})" for pin in CODE_PINS + TRIM_PINS), "i(vsupply)"]
     text = f"""* leewaytune calibration, whole circuit from en
-{includes(header, netlist)}
+{includes(header, netlist, PARENTS)}
 .model cal_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["./cal_ctrl.vvp"])
-.options method=trap reltol=2e-3
+.options method=gear reltol=2e-3
 
 * supply and bias from the bench
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -104,7 +85,7 @@ rusage totiter
 def ac(folder, header, netlist, vdd, vtune, trim):
     shorts = [vdd if not (trim >> bit) & 1 else 0 for bit in range(4)]
     text = f"""* leewaytune slave response at the calibrated tune
-{includes(header, netlist)}
+{includes(header, netlist, PARENTS)}
 
 vsupply vdd 0 {vdd}
 iref 0 ibias 10u
@@ -154,9 +135,7 @@ def bits(values, vdd):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, header, netlist, vdd = signoff_files()
 
     time, (vtune, ready, *pins, supply) = transient(folder, header, netlist, vdd)
     print(f"transient_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")

@@ -34,7 +34,9 @@ cwvg vg vss 10f
 * sample and hold
 * The integrator carries a 0.17 V sawtooth, so it is sampled once a clock in the gap after the
 * transfer, and the hold node never sees the ramp.
-xsand samp ps lock vdd vss sg13g2_and2_1
+* The reset samples too, so the hold and vtune start from the integrator's reset level and never
+* float at power-up.
+xsand samp ps lock rst vdd vss sg13g2_a21o_1
 xsinv sampb samp vdd vss sg13g2_inv_1
 xhn intout samp hold vss sg13_lv_nmos w=2u l=0.13u ng=1
 xhp intout sampb hold vdd sg13_lv_pmos w=4u l=0.13u ng=1  $ 1 kOhm, settles 0.5 pF in the 5 ns pulse
