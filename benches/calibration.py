@@ -42,7 +42,7 @@ def transient(folder, header, netlist, vdd):
     text = f"""* leewaytune calibration, whole circuit from en
 {includes(header, netlist, PARENTS)}
 .model cal_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["./cal_ctrl.vvp"])
-.options method=gear reltol=2e-3
+.options method=trap reltol=2e-3
 
 * supply and bias from the bench
 vsupply vdd 0 pwl(0 0 1u {vdd})
