@@ -60,3 +60,31 @@ microsecond, so 300 us would take over an hour. PSP evaluations dominate (about
 delay cells of ``nonoverlap`` and the code-pin buffers were removed, and the
 calibration bench uses trapezoidal integration with reltol = 2e-3, which halved
 the iterations in an 8 us comparison.
+
+Tone phase lost when a zero crossing meets a clock edge
+-------------------------------------------------------
+
+The first whole-circuit runs put the bench's tone at 0 degrees, so its falling
+zero crossing fell exactly on the rising clock edges where the aux comparator
+samples. The finder still saw a pattern, but the release slot it chose was one
+off, and the corner at tt came out +10.7 % (code 29, trim 5). Moving the tone
+to 36 degrees only moved the problem to the rising crossing (0.7 mV of tone at
+the 64.5 us sample, from a hand run that saved the aux comparator), and then
+the two periods disagreed, so at tt and fast_hot no phase was found and ready
+stayed low. With a clk/5 tone the two crossings are 2.5 clocks apart, so one
+of them is always within a quarter clock of an edge. The fix belongs in
+``cal_ctrl``: a sample next to a sign change must be allowed to differ between
+the two periods, and the release slot must follow the crossing that is
+further from an edge. The bench will then place the tone a quarter clock off
+both crossings (18 degrees) as its typical case and run the late tone of the
+plan as a separate case. Until then function_tt stays open.
+
+Comparator at slow_cold
+-----------------------
+
+At slow_cold the whole-circuit transient stops with a time-step error at the
+first aux decision of the coarse search, and a hand run of ``detect_step`` at
+slow_cold shows the comparator making no decision inside its window. One
+suspect is the preamp's RC clock delay, built from rhigh, whose resistance
+rises by about 15 % at -40 degC, but the failure has not been traced further.
+It is listed as ``comparator_slow_cold``.
