@@ -77,7 +77,11 @@ of them is always within a quarter clock of an edge. The fix belongs in
 the two periods, and the release slot must follow the crossing that is
 further from an edge. The bench will then place the tone a quarter clock off
 both crossings (18 degrees) as its typical case and run the late tone of the
-plan as a separate case. Until then function_tt stays open.
+plan as a separate case. Until then function_tt stays open. A hand run at tt
+with the tone at 18 degrees (the calibration bench with only the phase changed)
+chose trim 3 and then stopped with a time-step error at 145 us, on the node
+ibias, so the whole-circuit transient also needs to be made numerically robust
+before the typical corner can close.
 
 Comparator at slow_cold
 -----------------------
