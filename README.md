@@ -56,9 +56,9 @@ in `signoff/pending`, and `signoff run` ends SIGNOFF OPEN.
 (vtune, codes and ready from en) are drawn by `doc/plots.py` from the slow_hot calibration run of the
 sign-off, one of the two corners that calibrated.
 
-Benchmarks (recorded, not gated): the whole-circuit transient from en to 300 µs takes 36 to 41 CPU
+Benchmarks (recorded, not gated): the whole-circuit transient from en to 300 µs takes 35 to 41 CPU
 minutes a corner (printed as `transient_cpu_min`), against a goal of 10. The whole `signoff run` on
-8 cores took about 45 minutes, against a goal of 30; its spec check alone took 41 minutes.
+8 cores took 46 minutes from a clean clone, against a goal of 30; its spec check alone took about 41 minutes.
 
 ## Pins
 
