@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Whole-circuit calibration bench: leewaytune from en to ready, then the slave's AC at the final tune."""
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -65,7 +64,6 @@ xtop vdd 0 inp inn tonep tonen clk en ibias outp outn vcm ready {' '.join(CODE_P
 coutp outp 0 2p
 coutn outn 0 2p
 cvcm vcm 0 1p
-vtune_probe vtune xtop.vtune 0
 
 .tran 20n {stop} uic
 .control
@@ -77,7 +75,6 @@ rusage totiter
 .endc
 .end
 """
-    text = text.replace("vtune_probe vtune xtop.vtune 0\n", "")
     run(folder, "transient", text)
     return columns(folder / "transient.txt", len(probes))
 

@@ -26,7 +26,7 @@ xbank left right b0 b1 b2 b3 b4 half cref vss cap_bank
 
 * integrator
 xoa vrefb vg intout ib vdd vss opamp_int
-xcint vg intout cap_cmim w=36.45u l=36.45u  $ 2 pF, loop gain per clock below 0.85 at fast_cold, 0.17 V sawtooth
+xcint vg intout cap_cmim w=36.45u l=36.45u  $ 2 pF, 0.17 V sawtooth; at 1 pF the sampled loop oscillated
 xrn intout rst vg vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrp intout rstb vg vdd sg13_lv_pmos w=2u l=0.13u ng=1
 cwvg vg vss 10f
