@@ -5,7 +5,7 @@ Calibration logic
 time ``en`` rises. It counts 1 MHz clock cycles and walks through four phases:
 a start-up wait, the open-loop coarse search of the poly trim, the lock of the
 master with the tone-phase measurement, and the fine binary search of the
-capacitor bank. At cycle 280 it raises ``ready`` and then holds its codes until
+capacitor bank. At cycle 282 it raises ``ready`` and then holds its codes until
 ``en`` falls. The counter also gives every event its slot in the tone period,
 because the tone is exactly clk/5 and every fine step starts on a multiple of
 five cycles.
@@ -16,7 +16,7 @@ Ports
 ===========  =========  ==================================================================
 Port         Direction  Function
 ===========  =========  ==================================================================
-clk          in         1 MHz clock, outputs change on its rising edge
+clk          in         1 MHz clock
 en           in         enable, low clears every register at once
 cmp          in         main comparator, 1 when the slave output's peak is above the
                         reference peak (corner too high)
@@ -33,20 +33,23 @@ int_rst      out        1 resets the master integrator
 lock         out        1 runs the master's sample and hold, loop closed
 aux_sel      out        aux comparator input, 0 for integrator and ``vref``, 1 for the tone
 pd_rst       out        1 holds both peak detectors in reset
+pd_acq       out        1 lets both peak detectors acquire, 0 with ``pd_rst`` 0 freezes them
 strobe       out        main comparator clock
 astrobe      out        aux comparator clock
 cal_on       out        1 biases the detectors and comparators
 ===========  =========  ==================================================================
 
-Both comparators decide on the rising edge of their clock, reset while it is
-low and hold their output until the next rising edge. The logic reads a
-decision at the clock edge after the strobe.
+``pd_acq`` follows ``pd_rst`` in the port list, which is also the order of the
+d_cosim output list. Both comparators decide on the rising edge of their clock
+and hold their output until the next rising edge. Most outputs change on the
+rising clock edge. ``pd_rst``, ``pd_acq`` and ``strobe`` sit on a half-clock
+grid and ``astrobe`` falls mid-cycle (see Half-cycle outputs).
 
 Sequence
 --------
 
 Cycle 0 starts at the second rising edge after ``en`` rises, where the reset
-synchroniser lets go (see Reset). Ready therefore comes 281 to 282 us after
+synchroniser lets go (see Reset). Ready therefore comes 283 to 284 us after
 ``en``.
 
 =========  =========  ===========================================================================
@@ -56,8 +59,8 @@ start      0 to 9     ``mux`` 1, code 16, trim 8, ``byp`` 1, ``cref`` 1, ``int_r
 coarse     10 to 49   code 13 with ``half`` 1 and ``cref`` 1, ``byp`` 1, four trim steps of 10 cycles
 lock       50 to 79   ``byp``, ``cref`` and ``half`` 0, code 16, ``int_rst`` 1 in cycle 50,
                       ``lock`` 1 from cycle 51, ``aux_sel`` 1, ``astrobe`` in cycles 60 to 69
-fine       80 to 279  five bank steps of 40 cycles
-done       from 280   ``half`` 1, ``ready`` 1, ``mux`` 0, ``cal_on`` 0, ``pd_rst`` 1, codes held,
+fine       80 to 281  five bank steps of 40 cycles, the last decision at cycle 281 at the latest
+done       from 282   ``half`` 1, ``ready`` 1, ``mux`` 0, ``cal_on`` 0, ``pd_rst`` 1, codes held,
                       ``lock`` stays 1
 =========  =========  ===========================================================================
 
@@ -81,62 +84,127 @@ next 0         ``aux`` read, 1 clears the trial bit
 
 During the search the bank sits at ``COARSE_CODE`` (13) with ``half`` set,
 2.5 LSB below 16. That lowers the switched capacitor by 1.6 % and raises its
-resistance target by about half a 3.5 % trim step, so the search ends on the
-nearest step instead of the one below. For example, a string whose ideal trim
-is 9.7 ends at 10, where a plain search would stop at 9.
+resistance target by 0.46 of a 3.5 % trim step, so the search rounds up from
+0.54 of a step instead of always stopping on the step below. For example, a
+string whose ideal trim is 9.7 ends at 10, where a plain search would stop
+at 9, and one at 9.5 ends at 9.
 
 Tone phase
 ~~~~~~~~~~
 
 In lock, ``astrobe`` rises at the ten edges of cycles 60 to 69, two tone
 periods. Slot k of the tone is cycle 60 + k, and the same slot recurs at every
-cycle whose count is k modulo 5. We look for the first negative sample after
-the positive run. The slave output lags the tone by 90° at f0, so its peak
-falls on the tone's falling zero crossing, and that sample is the first slot
-after the output's peak. ``RELEASE_OFFSET`` (0) moves the release by whole
-slots from there, should the output path change.
+cycle whose count is k modulo 5. The slave output lags the tone by 90° at f0,
+so its peak falls on the tone's falling zero crossing, and that crossing is
+what we look for. The aux comparator decides on the tone as it was d = 0.12 to
+0.2 us after the edge of its strobe, because its latch fires after an RC delay
+while the preamp still tracks (148 ns at tt, about 170 ns at -40 °C).
 
-For example, signs 1 1 0 0 1 in slots 0 to 4 put the falling zero crossing
-between slots 1 and 2. The release slot is then 2, and in every fine step the
-detectors are released in cycle 27 of the step and strobed in cycle 37.
+The tone is positive for half a period, 2.5 cycles, so each period shows a run
+of two or three positive slots, and the run's length tells us more than its
+position alone:
 
-The phase is taken only if both periods give the same signs and there is
-exactly one change from positive to negative. Otherwise there is no tone (or a
-broken one). The logic then stops at cycle 80 with ``mux`` 0 and ``cal_on`` 0,
-code 16, ``half`` 0 and the trim it found, and ``ready`` stays low. The master
-keeps tracking, so the filter runs master-tuned and the fault shows as
-``ready`` low.
+- Three positive slots ending at slot L put the falling crossing between the
+  sample of slot L and half a cycle after it.
+- Two positive slots ending at slot L put it between half a cycle and a cycle
+  after that sample.
 
-Note that a sample taken within a few nanoseconds of a zero crossing can come
-out differently in the two periods. That instance then reports no tone.
+Either way the crossing is known within half a cycle. The release is placed
+``RELEASE_HALVES`` (5) half cycles after the edge of slot L for a run of
+three, and one half cycle later for a run of two. In half cycles from the
+edge of slot 0 that is ``release_half`` = (2L + 5 + 1 for a run of two) modulo
+10, and every fine step releases in the same half-cycle slot.
+
+A sample within about 50 ns of a crossing can come out either way, and only
+one sample at a time can be that close, because the crossings are 2.5 cycles
+apart. The two periods may then differ in that one slot, at one end of the
+run, so that one of them shows a run of three and the other a run of two.
+We take the slots that are positive in both periods, the run of two. The
+crossing then sits within 50 ns of a boundary of the half cycle that the run
+of two gives, and the release is off by those 50 ns at most. Any other pattern
+no tone can make:
+
+- a period with no positive slot, all five positive, four, or two separate runs
+- two valid periods that differ in more than one slot
+
+The logic then stops at cycle 80 with ``mux`` 0 and ``cal_on`` 0, code 16,
+``half`` 0 and the trim it found, and ``ready`` stays low. The master keeps
+tracking, so the filter runs master-tuned and the fault shows as ``ready`` low.
+
+Here is a worked example with d = 0.15 us and the falling crossing 3.3 us after
+the edge of slot 0. The samples fall at 0.15, 1.15, 2.15, 3.15 and 4.15 us and
+the tone is positive from 0.8 to 3.3 us, so slots 1 to 3 read 1 in both
+periods (0 1 1 1 0). The run of three ends at slot 3, which gives
+``release_half`` = (6 + 5) modulo 10 = 1. The release therefore comes on the
+falling edge half a cycle into slot 0, 5.5 us after the edge of slot 0 and
+2.2 us after the output peak. In the fine steps this is cycle 25.5 of each
+step.
+
+Had the crossing been at 3.17 us, the sample of slot 3 would have been 20 ns
+from it. If the first period read 0 1 1 1 0 and the second 0 1 1 0 0, the
+slots positive in both would be 0 1 1 0 0, a run of two ending at slot 2. That
+gives ``release_half`` = (4 + 5 + 1) modulo 10 = 0, a release 5.0 us after the
+edge of slot 0 and 1.83 us after the peak. If both periods had read slot 3 as
+1, the release would have come at 5.5 us, 2.33 us after the peak.
+
+The release delay after the output peak is 2.5 us - d - u, where u (0 to 0.5 us)
+is the place of the crossing within its half cycle. The random zone widens u by
+50 ns at both ends. With d from 0.12 to 0.2 us every release falls 1.75 to
+2.43 us after the peak. The wanted window, 1.5 to 2.25 us, is 0.75 us wide,
+while the half-cycle grid, the spread of d and the zone make 0.68 us, but the
+grid cannot move the range by less than 0.5 us. With ``RELEASE_HALVES`` = 5
+the range is centred 0.21 us late, and with 4 it would be 1.25 to 1.93 us,
+0.29 us early, so we keep 5.
 
 Fine step
 ~~~~~~~~~
 
-The bank is searched from code bit 4 down, 40 cycles a bit. With the release
-slot s (0 to 4):
+The bank is searched from code bit 4 down, 40 cycles a bit, steps starting at
+cycle 80 + 40i. The first trial bit comes with code 16 at cycle 50. Every
+later trial bit is set by the decision before it, at the same edge, so the
+bank never rests at a code whose trial bit has been cleared. With the release
+slot r = ``release_half`` (0 to 9), every event sits on the half-clock grid:
 
-===============  ==============================================================
-Cycle in step    Action
-===============  ==============================================================
-0                trial bit set, ``pd_rst`` 1
-0 to 24          master settles (25 cycles)
-25 + s           ``pd_rst`` 0, both detectors acquire for 10 cycles (two periods)
-35 + s           ``strobe`` 1, ``pd_rst`` still 0
-36 + s           ``cmp`` read, 1 clears the trial bit, ``pd_rst`` 1
-===============  ==============================================================
+======================================  ==========================  ==================
+Event                                   Half cycle in step          Cycle in step
+======================================  ==========================  ==================
+release (``pd_rst`` 0, ``pd_acq`` 1)    50 + r                      25.0 to 29.5
+freeze (``pd_acq`` 0)                   70 + r                      35.0 to 39.5
+``strobe`` rises                        71 + r                      35.5 to 40.0
+``strobe`` falls                        72 + r                      36.0 to 40.5
+``cmp`` read                            73 + r                      36.5 to 41.0
+decision and next trial bit             74 + r (r even),            37.0 to 41.0
+                                        73 + r (r odd)
+``pd_rst`` 1                            74 + r                      37.0 to 41.5
+======================================  ==========================  ==================
 
-With s = 4 the last read falls on cycle 40, the first cycle of the next step,
-and for the last bit on cycle 280, together with ``ready``.
+Both detectors acquire exactly 10.0 us, two tone periods, and hold from the
+freeze until ``pd_rst`` rises. ``cmp`` is read 1.0 us after the strobe rises.
+For even r that is a falling edge, and a falling-edge flop keeps ``cmp`` for
+the rising edge that takes the decision. For r = 8 and 9 the read and the
+reset fall in the first cycle of the next step. For the last bit they fall at
+cycle 281 at the latest, which is why ``ready`` waits for cycle 282. From
+each decision to the next release the master has 28.5 us to settle on the new
+trial code.
 
-Comparator clocks
------------------
+For the first example above (r = 1) the first fine step releases at cycle
+105.5, freezes at 115.5, strobes at 116.0, reads and decides at 117.0 and
+resets the detectors at 117.5.
 
-``strobe`` and ``astrobe`` are high for the first half of their cycle only,
-so the ten tone samples in a row each get a rising edge. Each is the XOR of a
-flop that toggles on the rising edge and a flop that copies it on the falling
-edge. Only one input of the XOR moves at a time, so the strobe cannot glitch.
-These are the only outputs that move on a falling clock edge.
+Half-cycle outputs
+------------------
+
+``pd_rst``, ``pd_acq`` and the strobe are made by rising-edge flops. When r is
+odd each is taken from a falling-edge flop that copies it half a cycle later.
+The select (bit 0 of ``release_half``) is set at cycle 70 while all these
+flops rest and then stays put, so the selection cannot glitch. The strobe is
+the AND of its rising-edge flop and its falling-edge copy (r even) or the
+copy's inverse (r odd), which makes a half-cycle pulse in which only one input
+moves at a time.
+
+``astrobe`` is high for the first half of its cycle only, so the ten tone
+samples in a row each get a rising edge. It is the XOR of a flop that toggles
+on the rising edge and a flop that copies it on the falling edge.
 
 Reset
 -----
@@ -154,8 +222,8 @@ Parameters
 Parameter       Default  Meaning
 ==============  =======  ===================================================
 COARSE_CODE     13       bank code during the coarse search (``half`` set)
-RELEASE_OFFSET  0        slots from the tone's first negative sample to the
-                         peak-detector release
+RELEASE_HALVES  5        half cycles from the edge of the last of three
+                         positive tone slots to the peak-detector release
 ==============  =======  ===================================================
 
 Verification
@@ -163,22 +231,50 @@ Verification
 
 ``make logic-figures`` runs two Icarus testbenches and prints their figures.
 The model of the analog side in ``rtl/tb_cal_ctrl.sv`` answers both
-comparators from a chosen true trim and bank code. It takes a 3.5 % trim step
-and a 0.64 % bank LSB, and the main comparator gives the wrong answer when the
-two peak detectors have seen different numbers of peaks between release and
-strobe. The testbench checks every control output cycle by cycle against the
-sequence above, the trial bits, the final trim (nearest step) and code (the
-search's floor, with ``half`` set at ready), and ``ready`` in cycle 280.
+comparators from a chosen true trim and bank code, with a 3.5 % trim step and
+a 0.64 % bank LSB. Its aux comparator signs the tone as it was d after the
+strobe edge, and at random from a fixed seed when the tone is within 50 ns of
+a zero crossing then. Its main comparator answers right only after an
+acquisition that starts in the release window, lasts 10.0 us and is strobed
+0.5 us after the freeze, and it drives the right answer on ``cmp`` only from
+0.45 to 1.05 us after the strobe rises, the opposite before and after. A read
+at the wrong time or a bad acquisition therefore shows in the code.
 
-=========================  ================================================================
-Case                       What it shows
-=========================  ================================================================
-ten tone phases            two phases in each release slot, with both sign patterns
-codes beyond the range     trim and code stop at 0 and at 15 and 31
-no tone, aux low or high   ``ready`` stays low, code 16, trim found, ``mux`` and ``cal_on`` 0
-periods disagree           one sample of the second period flipped gives no phase
-en low mid-search          outputs return to reset at once, and the next run is exact
-=========================  ================================================================
+The testbench records every output 100 ns into each half cycle and checks it
+against the sequence above. It works out the release slot from the aux answers
+it gave, and separately checks each release against the true tone. These are
+the checks, each counted in ``failures``:
+
+- every control output in every half cycle, and the reset values
+- the coarse trial bits, the bank code in every half cycle against the
+  search, and a trial bit set between the fine decisions
+- release on the half-clock grid and inside the window (``WINDOW_MIN`` 1.25 us
+  and ``WINDOW_MAX`` 2.5 us after the output peak, to be set from the
+  detection sweep), ``pd_acq`` rising with the release, 10.0 us of
+  acquisition, the strobe 0.5 us after the freeze and 0.5 us high, ``pd_rst``
+  rising at least 1.0 us after the strobe
+- 14 aux strobes, five main strobes, the LSB decision taken before ``ready``
+- the final trim (the search's rounding) and code (the search's floor, with
+  ``half`` set at ready), ``ready`` at cycle 282 and within 300 us of ``en``
+- the phase found whenever the model finds one (a lost phase fails), and none
+  from a pattern no tone can make
+
+=================================  ================================================================
+Case                               What it shows
+=================================  ================================================================
+codes beyond the range             trim and code stop at 0 and at 15 and 31
+no tone, aux low or high           ``ready`` stays low, code 16, trim found, ``mux`` and ``cal_on`` 0
+five patterns no tone can make     periods two slots apart, four positive slots, two runs, an inner
+                                   slot flipped, a slot flipped away from the run: no phase
+en low mid-search                  outputs return to reset at once, and the next run is exact
+tone phase sweep at d = 0.12 us    360 phases in 1° steps with random trim and code: no phase lost,
+                                   every release in the window, all ten release slots used, and
+                                   runs with differing periods met
+tone phase sweep at d = 0.20 us    the same at the other end of the latch delay
+=================================  ================================================================
+
+The tone phase of the sweeps is that of ``tonep`` - ``tonen`` at the start of
+cycle 0. Each sweep prints the range of release delays after the output peak.
 
 ``rtl/tb_cal_ctrl_reset.sv`` drives ``en`` low from time 0, releases, drops
 and glitches it while the comparators answer at random, and counts the output
@@ -192,8 +288,9 @@ kit's typical Liberty.
 shows that a vector port maps onto the d_cosim list most significant bit first
 (the counter reads 5 at 6.9 us and 12 at 13.9 us).
 ``benches/cosim_cal_ctrl.sp`` runs the compiled sequencer with square waves on
-both comparator inputs and kit buffers on its outputs, and prints
-``ready_us``, ``code`` (10) and ``trim`` (6).
+both comparator inputs and kit buffers on its outputs. It prints ``ready_us``,
+the first release after ``en`` (``release_us``, on a falling edge), the
+acquisition time (``acquire_us``), ``code`` (10) and ``trim`` (6).
 
 Using it in a deck
 ------------------
@@ -234,13 +331,14 @@ their fill rules) are not counted, because a block cannot meet them without
 the chip's fill. They stay in the report database, and the chip-level DRC
 must check them.
 
-The setup slack is about 300 ns because the tightest paths are the half-cycle
-ones into the falling-edge strobe flops, against a 200 ns output budget. The
-inputs are given 1 ns of minimum delay after the clock, since both
-comparators change only after their strobe, and ``en`` has no hold check
-because it only clears the reset synchroniser.
+The setup slack is about 300 ns because the tightest paths run from the
+falling-edge flops to the ``strobe``, ``pd_acq`` and ``pd_rst`` outputs. They
+start half a cycle late and have a 200 ns output budget. The inputs are given
+1 ns of minimum delay after the clock, since both comparators change only
+after their strobe, and ``en`` has no hold check because it only clears the
+reset synchroniser.
 
-A run took about 15 minutes on two cores, most of it in detailed routing.
+A run took about 4 minutes on two cores, most of it in detailed routing.
 
 Results
 -------
@@ -248,19 +346,29 @@ Results
 These figures come from the RTL (testbenches and d_cosim) and from the routed
 layout (flow), with the files as they are here.
 
-=======================  ========  ======================================================
-Figure                   Value     Run
-=======================  ========  ======================================================
-failures                 0         ``make logic-figures`` and ``make logic-gate-figures``
-unknown_outputs          0         ``make logic-figures`` and ``make logic-gate-figures``
-violations               0         ``make flow-figures``, density rules left out
-setup_slack_slow_ns      298.788   ``make flow-figures``
-hold_slack_slow_ns       0.542     ``make flow-figures``
-setup_slack_fast_ns      299.376   ``make flow-figures``
-hold_slack_fast_ns       0.112     ``make flow-figures``
-ready_us                 281.204   ``make cosim-figures``, from ``en`` rising
-=======================  ========  ======================================================
+===========================  ========  ======================================================
+Figure                       Value     Run
+===========================  ========  ======================================================
+failures                     0         ``make logic-figures`` and ``make logic-gate-figures``
+release_delay_d120_min_us    1.833     ``make logic-figures``, sweep at d = 0.12 us
+release_delay_d120_max_us    2.417     ``make logic-figures``, sweep at d = 0.12 us
+release_delay_d200_min_us    1.764     ``make logic-figures``, sweep at d = 0.20 us
+release_delay_d200_max_us    2.347     ``make logic-figures``, sweep at d = 0.20 us
+unknown_outputs              0         ``make logic-figures`` and ``make logic-gate-figures``
+violations                   0         ``make flow-figures``, density rules left out
+setup_slack_slow_ns          298.598   ``make flow-figures``
+hold_slack_slow_ns           0.547     ``make flow-figures``
+setup_slack_fast_ns          299.297   ``make flow-figures``
+hold_slack_fast_ns           0.110     ``make flow-figures``
+ready_us                     283.204   ``make cosim-figures``, from ``en`` rising
+release_us                   106.704   ``make cosim-figures``, first release from ``en``
+acquire_us                   10        ``make cosim-figures``
+===========================  ========  ======================================================
+
+Each sweep met the random zone in 70 of its 360 runs, and the two periods
+differed in 40 runs at d = 0.12 us and in 31 at d = 0.20 us, with no phase
+lost.
 
 The planted fault ``tests/faults/logic_half_lsb.patch`` leaves ``half`` low at
-ready. With it applied to a copy the testbench reports 28 failures, two in
-every case that reaches ready.
+ready. With it applied to a copy the testbench reports 1448 failures, two in
+every one of the 724 cases that reach ready.

@@ -71,3 +71,69 @@ The router's antenna report file stays empty when there is nothing to report,
 so an empty file could not be told from a run that never wrote one. The
 antenna and routing counts are read from the router's metrics
 (``5_2_route.json``) instead, and a missing metric fails.
+
+Tone phase lost near a sampling edge
+------------------------------------
+
+The first finder took the first negative tone sample after the positive run as
+the release slot and wanted both periods to agree in every slot. On the whole
+circuit at tt it found no phase with the bench's tone at 36°, and at 0° it
+released one slot off and the corner came out +10.7 %. There were three
+causes. A sample close to a crossing came out differently in the two periods,
+which the finder read as no tone. Whole slots placed the release anywhere from
+1.0 to 2.0 us after the output peak. And the aux latch's decision reflects the
+tone 0.12 to 0.2 us after the strobe edge, which moved every release 0.15 us
+early. The finder now takes the length of the positive run as well as its end,
+which places the falling crossing within half a cycle, accepts periods that
+differ in the one slot next to a crossing, and releases on a half-clock grid
+2.5 or 3.0 us after the last positive slot. The logic bench sweeps the tone
+phase in 1° steps at d = 0.12 and 0.2 us with a random ±50 ns zone and loses
+no phase.
+
+Release window wider than the grid allows
+-----------------------------------------
+
+We aimed for every release 1.5 to 2.25 us after the output peak. The spread
+itself fits, 0.5 us of half-cycle quantisation, 0.08 us of latch delay and
+0.1 us of random zone against a 0.75 us window, but the grid moves the range
+in 0.5 us steps only. A release 2.5 us after the last of three positive slots
+gives 1.75 to 2.43 us over both sweeps, and 2.0 us would give 1.25 to
+1.93 us. We kept 2.5 us, whose range is centred 0.21 us from 1.875 us against
+0.29 us for the other. The release offset is the parameter ``RELEASE_HALVES``
+should the detection sweep favour the earlier range.
+
+Bank at a cleared code between fine steps
+-----------------------------------------
+
+A fine decision that cleared its bit left the bank at that code until the next
+step set the next trial bit, up to 4 us later, and a first decision of too
+high left code 0 and kicked the master by up to -10 %. The decision now clears
+its bit and sets the next trial bit at the same edge, and the logic bench
+checks that a trial bit is set in every half cycle between the decisions.
+
+Last fine decision after done
+-----------------------------
+
+With releases at cycle 25.0 to 29.5 of a step, the last strobes of the late
+slots landed on cycle 280, where the fine phase had already ended, so the LSB
+kept its trial value in one or two of the ten release slots. The reads now
+come at cycle 281 at the latest and ``ready`` rises at cycle 282, 283 to
+284 us after ``en``. The logic bench checks that the LSB decision is taken
+before ``ready`` in every run, and its sweeps use all ten release slots.
+
+Trim expected at the nearest step
+---------------------------------
+
+The phase sweeps draw the true trim at random, and the first run reported 32
+wrong trims, all with a true trim 0.46 to 0.54 of a step above a whole code.
+The coarse search is offset by 2.5 bank LSB, 1.6 %, which is 0.46 of a 3.5 %
+trim step, not one half, so it rounds up only from 0.54 of a step. The
+earlier phase cases had hand-picked trims away from that band. The testbench
+now expects the search's own rounding point, worked out from its step sizes.
+
+A keyword as a variable name
+----------------------------
+
+The first build of the new testbench stopped with syntax errors at a variable
+named ``before``, which is a SystemVerilog keyword (``solve ... before``). It
+was renamed.

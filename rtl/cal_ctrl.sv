@@ -2,16 +2,17 @@
 //
 // From the release of en a cycle counter walks through the start, coarse,
 // lock and fine phases and stops at ready. The coarse phase trims the poly
-// open-loop by a 4-bit search on the aux comparator, the lock phase finds the
-// tone's phase slot from ten aux samples, and the fine phase runs a 5-bit
-// search of the capacitor bank on the main comparator, placing each
-// peak-detector release and strobe in the slot after the slave output's peak.
+// open-loop by a 4-bit search on the aux comparator, and the lock phase
+// places the tone's falling zero crossing within half a clock from ten aux
+// samples. The fine phase runs a 5-bit search of the capacitor bank on the
+// main comparator, with every peak-detector release on a half-clock grid a
+// fixed time after the slave output's peak.
 
 `timescale 1ns/1ps
 
 module cal_ctrl #(
   parameter int COARSE_CODE = 13,
-  parameter int RELEASE_OFFSET = 1
+  parameter int RELEASE_HALVES = 5
 ) (
   input  logic       clk,
   input  logic       en,
@@ -28,14 +29,15 @@ module cal_ctrl #(
   output logic       lock,
   output logic       aux_sel,
   output logic       pd_rst,
+  output logic       pd_acq,
   output logic       strobe,
   output logic       astrobe,
   output logic       cal_on
 );
 
-  // Phase boundaries in clock cycles from the release of reset. Every fine
-  // step and the tone samples start on a multiple of 5, so the tone slot of a
-  // cycle is its count modulo 5 throughout.
+  // Phase boundaries in clock cycles from the release of reset. The tone
+  // samples and every fine step start on a multiple of 5, so the tone slot of
+  // a cycle is its count modulo 5 throughout.
   localparam int COARSE_START = 10;
   localparam int COARSE_STEP = 10;
   localparam int LOCK_START = 50;
@@ -44,7 +46,8 @@ module cal_ctrl #(
   localparam int FINE_STEP = 40;
   localparam int FINE_SETTLE = 25;
   localparam int ACQUIRE = 10;
-  localparam int DONE_CYCLE = 280;
+  localparam int READ = 12;
+  localparam int DONE_CYCLE = 282;
 
   // Reset synchroniser
   // en clears everything at once, but its release is asynchronous to clk, so
@@ -74,58 +77,96 @@ module cal_ctrl #(
 
   // Tone phase finder
   // tone_sign[k] is the aux decision on the tone sampled in cycle
-  // TONE_START + k. The release slot is the first negative sample after the
-  // positive run, moved on by RELEASE_OFFSET. At f0 the output lags the tone
-  // by 90 degrees, so its peak falls on the tone's falling zero crossing. The
-  // detectors are creep detectors that must not catch the tail of that peak,
-  // so the release waits one more slot, 0.9 to 1.9 us after the peak.
+  // TONE_START + k. The tone is positive for half a period, so each period
+  // shows a run of two or three positive slots. A run of three puts the
+  // falling crossing less than half a cycle after the sample of its last
+  // slot, a run of two between half a cycle and a cycle after it.
+  //
+  // A sample close to a crossing may come out either way, and then the two
+  // periods differ in that one slot at the end of the run. We take the slots
+  // positive in both periods, which places the crossing at most 50 ns outside
+  // its half cycle. Anything else no tone can make, so it means no tone.
+  //
+  // The release comes RELEASE_HALVES half cycles after the edge of the last
+  // slot of a run of three, and half a cycle later after a run of two. Its
+  // half-cycle slot in the tone period is release_half. The aux latch decides
+  // on the tone as it was 0.12 to 0.2 us after its strobe edge, so with the
+  // default of 2.5 us every release falls 1.75 to 2.43 us after the output
+  // peak, and a shorter offset would leave the window on the other side.
   logic [9:0] tone_sign;
-  logic [4:0] first_period, second_period;
-  logic [2:0] falling_count, release_slot_found;
-  logic [2:0] release_slot;
+  logic [4:0] first_period, second_period, both_positive;
+  logic [3:0] release_half_found, release_half;
   logic tone_valid;
+  int differ_count, positive_count;
+
+  function automatic logic run_valid(input logic [4:0] signs);
+    int ends, ones;
+    ends = 0;
+    ones = 0;
+    for (int k = 0; k < 5; k++) begin
+      ones += int'(signs[k]);
+      if (signs[k] && !signs[(k + 1) % 5]) ends++;
+    end
+    return ends == 1 && (ones == 2 || ones == 3);
+  endfunction
 
   assign first_period = tone_sign[4:0];
   assign second_period = tone_sign[9:5];
+  assign both_positive = first_period & second_period;
 
   always_comb begin
-    falling_count = '0;
-    release_slot_found = '0;
+    differ_count = 0;
+    positive_count = 0;
+    for (int k = 0; k < 5; k++) begin
+      differ_count += int'(first_period[k] ^ second_period[k]);
+      positive_count += int'(both_positive[k]);
+    end
+    tone_valid = run_valid(first_period) && run_valid(second_period) && differ_count <= 1;
+
+    release_half_found = '0;
     for (int k = 0; k < 5; k++)
-      if (first_period[(k + 4) % 5] && !first_period[k]) begin
-        falling_count = falling_count + 3'd1;
-        release_slot_found = 3'((k + RELEASE_OFFSET) % 5);
-      end
-    tone_valid = first_period == second_period && falling_count == 3'd1;
+      if (both_positive[k] && !both_positive[(k + 1) % 5])
+        release_half_found = 4'((2 * k + RELEASE_HALVES + (positive_count == 2 ? 1 : 0)) % 10);
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tone_sign <= '0;
-      release_slot <= '0;
+      release_half <= '0;
       no_tone <= 1'b0;
     end else begin
       if (cycle >= TONE_START && cycle < TONE_START + 10)
         tone_sign <= {aux, tone_sign[9:1]};
       if (cycle == TONE_START + 10) begin
-        release_slot <= release_slot_found;
+        release_half <= release_half_found;
         no_tone <= !tone_valid;
       end
     end
 
   // Step position of the next cycle
-  logic coarse, fine, done;
+  // Each fine bit runs from its release in cycle release_cycle to its read
+  // READ cycles later. For the last two release slots the read falls in the
+  // first cycle of the next step, and for the last bit in cycle 281, which is
+  // why done waits for cycle 282.
+  logic coarse, done;
   logic [1:0] coarse_bit;
   logic [3:0] coarse_tick;
+  logic [8:0] release_cycle;
+  logic [2:0] release_tick;
+  logic fine_window;
   logic [2:0] fine_bit;
-  logic [5:0] fine_tick;
+  logic [3:0] fine_tick;
+  logic late;
+
+  assign late = release_half[0];
+  assign release_tick = release_half[3:1];
 
   always_comb begin
     coarse = cycle_next >= COARSE_START && cycle_next < LOCK_START;
-    fine = cycle_next >= FINE_START && cycle_next < DONE_CYCLE && !no_tone;
     done = cycle_next == DONE_CYCLE;
     coarse_bit = '0;
     coarse_tick = '0;
+    fine_window = 1'b0;
     fine_bit = '0;
     fine_tick = '0;
     for (int i = 0; i < 4; i++)
@@ -133,41 +174,43 @@ module cal_ctrl #(
         coarse_bit = 2'(3 - i);
         coarse_tick = 4'(cycle_next - (COARSE_START + COARSE_STEP * i));
       end
-    for (int i = 0; i < 5; i++)
-      if (cycle_next >= FINE_START + FINE_STEP * i && cycle_next < FINE_START + FINE_STEP * (i + 1)) begin
+    for (int i = 0; i < 5; i++) begin
+      release_cycle = 9'(FINE_START + FINE_STEP * i + FINE_SETTLE) + 9'(release_tick);
+      if (!no_tone && cycle_next >= release_cycle && cycle_next <= release_cycle + READ) begin
+        fine_window = 1'b1;
         fine_bit = 3'(4 - i);
-        fine_tick = 6'(cycle_next - (FINE_START + FINE_STEP * i));
+        fine_tick = 4'(cycle_next - release_cycle);
       end
+    end
   end
 
-  // Strobe slots of the next cycle
-  logic [5:0] release_tick;
-  logic astrobe_next, strobe_next;
-
-  assign release_tick = 6'(FINE_SETTLE) + 6'(release_slot);
-  assign astrobe_next = (coarse && coarse_tick == COARSE_STEP - 1) ||
-                        (cycle_next >= TONE_START && cycle_next < TONE_START + 10);
-  assign strobe_next = fine && fine_tick == release_tick + ACQUIRE;
-
   // Search registers
-  // A comparator is read at the edge that ends its strobe cycle, when the
-  // step counters already point at the next bit, so the bit under decision is
-  // kept from the strobe cycle.
-  logic coarse_read, fine_read;
+  // The aux comparator is read at the edge that ends its strobe cycle, when
+  // the step counter already points at the next bit, so the bit under
+  // decision is kept from the strobe cycle. The main comparator is read 1 us
+  // after its strobe rises. When that is a falling edge, cmp_fall holds the
+  // decision until the next rising edge. The decision clears the bit and sets
+  // the next trial bit at the same edge, so the bank never rests at a code
+  // with no trial bit.
+  logic coarse_read;
   logic [1:0] coarse_read_bit;
-  logic [2:0] fine_read_bit;
+  logic fine_read;
+  logic cmp_fall, cmp_read;
+
+  assign fine_read = fine_window && fine_tick == READ;
+  assign cmp_read = late ? cmp : cmp_fall;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) cmp_fall <= 1'b0;
+    else        cmp_fall <= cmp;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       coarse_read <= 1'b0;
-      fine_read <= 1'b0;
       coarse_read_bit <= '0;
-      fine_read_bit <= '0;
     end else begin
       coarse_read <= coarse && coarse_tick == COARSE_STEP - 1;
-      fine_read <= strobe_next;
       coarse_read_bit <= coarse_bit;
-      fine_read_bit <= fine_bit;
     end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -178,10 +221,12 @@ module cal_ctrl #(
       if (coarse_read && aux) trim[coarse_read_bit] <= 1'b0;
       if (coarse && coarse_tick == 0) trim[coarse_bit] <= 1'b1;
 
-      if (fine_read && cmp) code[fine_read_bit] <= 1'b0;
       if (cycle_next == COARSE_START) code <= 5'(COARSE_CODE);
       else if (cycle_next == LOCK_START) code <= 5'd16;
-      else if (fine && fine_tick == 0) code[fine_bit] <= 1'b1;
+      else if (fine_read) begin
+        if (cmp_read) code[fine_bit] <= 1'b0;
+        if (fine_bit != 0) code[fine_bit - 3'd1] <= 1'b1;
+      end
     end
 
   // Level outputs
@@ -196,7 +241,6 @@ module cal_ctrl #(
       int_rst <= 1'b1;
       lock <= 1'b0;
       aux_sel <= 1'b0;
-      pd_rst <= 1'b1;
     end else begin
       half <= coarse || done;
       cref <= cycle_next < LOCK_START;
@@ -207,35 +251,64 @@ module cal_ctrl #(
       int_rst <= cycle_next < COARSE_START || (coarse && coarse_tick == 0) || cycle_next == LOCK_START;
       lock <= cycle_next > LOCK_START;
       aux_sel <= cycle_next >= LOCK_START;
-      pd_rst <= !(fine && fine_tick >= release_tick && fine_tick <= release_tick + ACQUIRE);
     end
 
-  // Comparator clocks
-  // Each strobe is high for the first half of its cycle only, so that the
-  // ten consecutive tone samples each get a rising edge. A rising-edge flop
-  // toggles and a falling-edge flop follows it half a cycle later, and their
-  // XOR changes one input at a time, so it cannot glitch.
-  logic strobe_rise, strobe_fall, astrobe_rise, astrobe_fall;
+  // Peak detectors and main strobe
+  // Each signal is made on the rising edge, and for an odd release_half it is
+  // taken from a falling-edge copy half a cycle later. late is static from
+  // cycle 70 on, while all these flops rest, so the select cannot glitch.
+  // The strobe is high for the half cycle that starts half a cycle after the
+  // freeze, from an AND of its two flops in which only one input moves at a
+  // time.
+  logic acquire_rise, acquire_fall;
+  logic hold_rise, hold_fall;
+  logic strobe_rise, strobe_fall;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
+      acquire_rise <= 1'b0;
+      hold_rise <= 1'b0;
       strobe_rise <= 1'b0;
-      astrobe_rise <= 1'b0;
     end else begin
-      strobe_rise <= strobe_rise ^ strobe_next;
-      astrobe_rise <= astrobe_rise ^ astrobe_next;
+      acquire_rise <= fine_window && fine_tick < ACQUIRE;
+      hold_rise <= fine_window && fine_tick < READ;
+      strobe_rise <= fine_window && fine_tick == ACQUIRE + 4'(late);
     end
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
+      acquire_fall <= 1'b0;
+      hold_fall <= 1'b0;
       strobe_fall <= 1'b0;
-      astrobe_fall <= 1'b0;
     end else begin
+      acquire_fall <= acquire_rise;
+      hold_fall <= hold_rise;
       strobe_fall <= strobe_rise;
-      astrobe_fall <= astrobe_rise;
     end
 
-  assign strobe = strobe_rise ^ strobe_fall;
+  assign pd_acq = late ? acquire_fall : acquire_rise;
+  assign pd_rst = !(late ? hold_fall : hold_rise);
+  assign strobe = strobe_rise & (strobe_fall ^ late);
+
+  // Aux comparator clock
+  // astrobe is high for the first half of its cycle only, so that the ten
+  // consecutive tone samples each get a rising edge. A rising-edge flop
+  // toggles and a falling-edge flop follows it half a cycle later, and their
+  // XOR changes one input at a time, so it cannot glitch.
+  logic astrobe_next;
+  logic astrobe_rise, astrobe_fall;
+
+  assign astrobe_next = (coarse && coarse_tick == COARSE_STEP - 1) ||
+                        (cycle_next >= TONE_START && cycle_next < TONE_START + 10);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) astrobe_rise <= 1'b0;
+    else        astrobe_rise <= astrobe_rise ^ astrobe_next;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) astrobe_fall <= 1'b0;
+    else        astrobe_fall <= astrobe_rise;
+
   assign astrobe = astrobe_rise ^ astrobe_fall;
 
 endmodule

@@ -30,8 +30,17 @@ define logic_figure
 	grep -E '^$(3) = [0-9]+$$' $(2) || { cat $(2) >&2; echo "$(1) printed no $(3)" >&2; exit 1; }
 endef
 
+# The tone-phase sweeps print the range of release delays at both aux
+# latch delays, four lines in all.
+define logic_delays
+	grep -E '^release_delay_d[0-9]+_(min|max)_us = [0-9.]+$$' $(1) | grep -c . | grep -qx 4 \
+	    || { cat $(1) >&2; echo "$(1) has no release delay range" >&2; exit 1; }; \
+	grep -E '^release_delay_' $(1)
+endef
+
 logic-figures: $(LOGIC_BUILD)/tb_cal_ctrl.vvp $(LOGIC_BUILD)/tb_cal_ctrl_reset.vvp
 	@$(call logic_figure,$(LOGIC_BUILD)/tb_cal_ctrl.vvp,$(LOGIC_BUILD)/tb_cal_ctrl.log,failures)
+	@$(call logic_delays,$(LOGIC_BUILD)/tb_cal_ctrl.log)
 	@$(call logic_figure,$(LOGIC_BUILD)/tb_cal_ctrl_reset.vvp,$(LOGIC_BUILD)/tb_cal_ctrl_reset.log,unknown_outputs)
 
 # d_cosim
@@ -65,10 +74,10 @@ cosim-figures: cosim $(LOGIC_COSIM)/cosim_counter.sp $(LOGIC_COSIM)/cosim_cal_ct
 	@grep -E '^(count_at|wrap_at)' $(LOGIC_COSIM)/cosim_counter.log
 	@cd $(LOGIC_COSIM) && PDK=ihp-sg13g2 ngspice -b cosim_cal_ctrl.sp > cosim_cal_ctrl.log 2>&1 \
 	    || { cat cosim_cal_ctrl.log >&2; exit 1; }
-	@grep -E '^(ready_us = [0-9.]+|code = [0-9]+|trim = [0-9]+)$$' $(LOGIC_COSIM)/cosim_cal_ctrl.log \
-	    | grep -c . | grep -qx 3 \
-	    || { cat $(LOGIC_COSIM)/cosim_cal_ctrl.log >&2; echo "cal_ctrl deck printed no ready time" >&2; exit 1; }
-	@grep -E '^(ready_us|code|trim) = ' $(LOGIC_COSIM)/cosim_cal_ctrl.log
+	@grep -E '^((ready|release|acquire)_us = [0-9.]+|code = [0-9]+|trim = [0-9]+)$$' $(LOGIC_COSIM)/cosim_cal_ctrl.log \
+	    | grep -c . | grep -qx 5 \
+	    || { cat $(LOGIC_COSIM)/cosim_cal_ctrl.log >&2; echo "cal_ctrl deck printed no ready, release or acquire time" >&2; exit 1; }
+	@grep -E '^((ready|release|acquire)_us|code|trim) = ' $(LOGIC_COSIM)/cosim_cal_ctrl.log
 
 # OpenROAD flow
 
@@ -99,6 +108,7 @@ $(LOGIC_BUILD)/gate_%.vvp: rtl/%.sv $(LOGIC_FLOW)/flow.done $(LOGIC_BUILD)/sg13g
 
 logic-gate-figures: $(LOGIC_BUILD)/gate_tb_cal_ctrl.vvp $(LOGIC_BUILD)/gate_tb_cal_ctrl_reset.vvp
 	@$(call logic_figure,$(LOGIC_BUILD)/gate_tb_cal_ctrl.vvp,$(LOGIC_BUILD)/gate_tb_cal_ctrl.log,failures)
+	@$(call logic_delays,$(LOGIC_BUILD)/gate_tb_cal_ctrl.log)
 	@$(call logic_figure,$(LOGIC_BUILD)/gate_tb_cal_ctrl_reset.vvp,$(LOGIC_BUILD)/gate_tb_cal_ctrl_reset.log,unknown_outputs)
 
 .DEFAULT_GOAL := $(LOGIC_SAVED_GOAL)
