@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.spicerun import ROOT, includes, run, signoff_files  # noqa: E402
+from benches.spicerun import ROOT, includes, run, signoff_files, values  # noqa: E402
 from measure.corner import MeasurementError, corner_error_pct, corner_hz, first_rise, window_average  # noqa: E402
 
 PARENTS = ["rmos", "biquad", "master", "leewaytune"]
@@ -16,9 +16,10 @@ EN_RISE = 2e-6
 CLOCK = 1e-6
 SETTLE_AFTER_READY = 20e-6
 READY_BUDGET = 300e-6
-TONE_PHASE_DEG = 36.0
+TONE_PHASE_DEG = 18.0
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
+MIM_10PF = "\n".join(f"xcp{index} cpa 0 cap_cmim w=25.77u l=25.77u" for index in range(10))
 
 
 def columns(path, count):
@@ -41,7 +42,7 @@ def transient(folder, header, netlist, vdd):
     text = f"""* leewaytune calibration, whole circuit from en
 {includes(header, netlist, PARENTS)}
 .model cal_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["./cal_ctrl.vvp"])
-.options method=trap reltol=2e-3
+.options method=gear reltol=2e-3 rshunt=1e12
 
 * supply and bias from the bench
 vsupply vdd 0 pwl(0 0 1u {vdd})
@@ -108,8 +109,32 @@ xslave inp inn tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm iboa1 ib
 coutp outp 0 2p
 coutn outn 0 2p
 
+* R1 replica at the final trim, whole and with its NMOS bypassed, for rho and the overdrive
+vrs rsa rsb dc 0 ac 1
+vrsb rsb 0 {vdd / 4}
+xrs rsa rsb vtune sh0 sh1 sh2 sh3 0 0 rmos units=7
+vrq rqa rqb dc 0 ac 1
+vrqb rqb 0 {vdd / 4}
+xrq rqa rqb vtune sh0 sh1 sh2 sh3 vdd 0 rmos units=7
+
+* poly at trim 8 and 10 pF of MIM, for the trim rule
+vrp rpa rpb dc 0 ac 1
+vrpb rpb 0 {vdd / 4}
+xrp rpa rpb vtune vdd vdd vdd 0 vdd 0 rmos units=7
+vcp cpa 0 dc 0 ac 1
+{MIM_10PF}
+
 .control
 set wr_singlescale
+op
+let vov_mv = 1000*(v(vtune) - v(rsb) - @n.xrs.xtri.nsg13_lv_nmos[vth])
+echo "vov_mv = $&vov_mv"
+ac lin 1 1k 1k
+let rho = 1 - mag(i(vrs))/mag(i(vrq))
+echo "rho = $&rho"
+let rtarget = 1/(2*pi*200k*mag(i(vcp))/(2*pi*1k))
+let trim_rule = (0.85*rtarget*mag(i(vrp)) - 0.72)/0.035
+echo "trim_rule = $&trim_rule"
 ac dec 100 1k 2meg
 let gain = mag(v(outp) - v(outn))
 let arg = phase(v(outp) - v(outn))
@@ -117,7 +142,12 @@ wrdata response.txt gain arg
 .endc
 .end
 """
-    run(folder, "response", text)
+    output = run(folder, "response", text)
+    found = values(output)
+    for name in ("vov_mv", "rho", "trim_rule"):
+        if name not in found:
+            sys.exit(f"the response deck printed no {name}")
+        print(f"{name} = {found[name]:.3f}")
     frequency, (gain, _) = columns(folder / "response.txt", 2)
     return frequency, gain
 

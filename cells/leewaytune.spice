@@ -38,10 +38,10 @@ xaux auxp auxn astrobe auxout ibaux vdd vss comparator
 .model lw_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 abin [clk en cmpout auxout] [dclk den dcmp daux] lw_adc
 acal [dclk den dcmp daux] [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dcref dtrim3 dtrim2 dtrim1 dtrim0 dready
-+ dmux dbyp drst dlock dauxsel dpdrst dstrobe dastrobe dcalon] cal_ctrl_cosim
++ dmux dbyp drst dlock dauxsel dpdrst dpdacq dstrobe dastrobe dcalon] cal_ctrl_cosim
 about [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dcref dtrim3 dtrim2 dtrim1 dtrim0 dready dmux dbyp drst dlock
-+ dauxsel dpdrst dstrobe dastrobe dcalon] [lcode4 lcode3 lcode2 lcode1 lcode0 lhalf lcref ltrim3 ltrim2 ltrim1
-+ ltrim0 lready lmux lbyp lrst llock lauxsel lpdrst lstrobe lastrobe lcalon] lw_dac
++ dauxsel dpdrst dpdacq dstrobe dastrobe dcalon] [lcode4 lcode3 lcode2 lcode1 lcode0 lhalf lcref ltrim3 ltrim2
++ ltrim1 ltrim0 lready lmux lbyp lrst llock lauxsel lpdrst lpdacq lstrobe lastrobe lcalon] lw_dac
 
 * bank and trim drivers
 * The bank lines are the code pins themselves.
@@ -69,6 +69,8 @@ xdsel auxsel lauxsel vdd vss sg13g2_buf_1
 xdselb auxselb lauxsel vdd vss sg13g2_inv_1
 xdpd pdrst lpdrst vdd vss sg13g2_buf_1
 xdpdb pdrstb lpdrst vdd vss sg13g2_inv_1
+xdpa pdacq lpdacq vdd vss sg13g2_buf_1
+xdpab pdacqb lpdacq vdd vss sg13g2_inv_1
 xdstb strobe lstrobe vdd vss sg13g2_buf_1
 xdastb astrobe lastrobe vdd vss sg13g2_buf_1
 xdcal calon lcalon vdd vss sg13g2_buf_1

@@ -254,8 +254,11 @@ the checks, each counted in ``failures``:
   acquisition, the strobe 0.5 us after the freeze and 0.5 us high, ``pd_rst``
   rising at least 1.0 us after the strobe
 - 14 aux strobes, five main strobes, the LSB decision taken before ``ready``
-- the final trim (the search's rounding) and code (the search's floor, with
-  ``half`` set at ready), ``ready`` at cycle 282 and within 300 us of ``en``
+- the final trim at the nearest step and the code at the search's floor
+  (with ``half`` set at ready), ``ready`` at cycle 282 and within 300 us of
+  ``en``. A trim that misses the nearest step only because the search rounds
+  up from 0.54 of a step is printed as ``coarse_rounding_misses`` and listed
+  in ``signoff/pending``, not counted in ``failures``
 - the phase found whenever the model finds one (a lost phase fails), and none
   from a pattern no tone can make
 

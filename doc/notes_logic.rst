@@ -128,8 +128,13 @@ The phase sweeps draw the true trim at random, and the first run reported 32
 wrong trims, all with a true trim 0.46 to 0.54 of a step above a whole code.
 The coarse search is offset by 2.5 bank LSB, 1.6 %, which is 0.46 of a 3.5 %
 trim step, not one half, so it rounds up only from 0.54 of a step. The
-earlier phase cases had hand-picked trims away from that band. The testbench
-now expects the search's own rounding point, worked out from its step sizes.
+earlier phase cases had hand-picked trims away from that band. The bank can
+only move the offset in half-LSB steps (2.5 LSB is 0.46 of a step, 3.0 LSB
+is 0.55), so the rounding cannot be made exact this way. The testbench still
+expects the nearest step. A trim that misses it only inside that band is
+printed as ``coarse_rounding_misses`` (32 in the sweeps of ``make
+logic-figures``) and listed in ``signoff/pending``, and any other wrong trim
+is a failure.
 
 A keyword as a variable name
 ----------------------------

@@ -60,6 +60,7 @@ module tb_cal_ctrl;
 
   // Check bookkeeping
   int failures = 0;
+  int rounding_misses = 0;
   string case_name;
 
   task automatic check(input bit ok, input string what);
@@ -236,9 +237,18 @@ module tb_cal_ctrl;
   end
 
   // Expected results
-  // The coarse search ends on the highest trim whose poly lies at most the
-  // bank offset (2.5 LSB, 0.46 of a trim step) above the ideal, so it rounds
-  // up from 0.54 of a step rather than from one half.
+  // The trim must be the nearest step. The search itself ends on the highest
+  // trim whose poly lies at most the bank offset (2.5 LSB, 0.46 of a trim
+  // step) above the ideal, so it rounds up from 0.54 of a step rather than
+  // from one half. A true trim between those two points is counted as a
+  // rounding miss, listed but not failed, and any other wrong trim fails.
+  function automatic int nearest_trim(input real t);
+    int n;
+    if (t + 0.5 < 0.0) return 0;
+    n = $rtoi(t + 0.5);
+    return n > 15 ? 15 : n;
+  endfunction
+
   function automatic int coarse_trim(input real t);
     int n;
     real offset;
@@ -469,8 +479,12 @@ module tb_cal_ctrl;
     // Results
     rtl_found = rec_flags[2 * READY_CYCLE][10] === 1'b1;
     check(rtl_found == phase_found, phase_found ? "phase lost" : "phase taken from no tone");
-    check(trim == coarse_trim(trim_model),
-          $sformatf("trim %0d, expected %0d for %.2f", trim, coarse_trim(trim_model), trim_model));
+    if (trim != nearest_trim(trim_model) && trim == coarse_trim(trim_model)) begin
+      rounding_misses++;
+      $display("MISS %s: trim %0d for %.2f, nearest is %0d", case_name, trim, trim_model, nearest_trim(trim_model));
+    end else
+      check(trim == nearest_trim(trim_model),
+            $sformatf("trim %0d, expected %0d for %.2f", trim, nearest_trim(trim_model), trim_model));
     if (phase_found) begin
       check(code == floor_code(code_model),
             $sformatf("code %0d, expected %0d for %.2f", code, floor_code(code_model), code_model));
@@ -583,6 +597,7 @@ module tb_cal_ctrl;
     sweep(120.0, 32'd1201);
     sweep(200.0, 32'd2003);
 
+    $display("coarse_rounding_misses = %0d", rounding_misses);
     $display("failures = %0d", failures);
     $finish(0);
   end
