@@ -31,3 +31,8 @@ check: test pending signoff
 
 clean:
 	rm -rf build
+
+# detectors and comparator over one tone period of release delay, nominal devices
+.PHONY: detection-sweep
+detection-sweep:
+	$(PYTHON) benches/detection_sweep.py

@@ -12,20 +12,24 @@ vtonep tonep_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 0) ac 1
 vtonen tonen_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 180) ac 1 180
 rtonep tonep_source tonep 1k
 rtonen tonen_source tonen 1k
-xdivider tonen tonep tap 0 divider
+xdivider tonen tonep tap outn outn_matched 0 divider
 
 * output path, lagging the tone by 90 degrees, into 2 pF
 vout out_source 0 dc {vcm+amp_out} sin({vcm} {amp_out} 200k 0 0 90) ac 1
 rout out_source outn 1k
 cload outn 0 2p
 
-* reset released 1.875 us after the output peak at 42.5 us, strobe 10 us later
+* reset released 1.875 us after the output peak at 42.5 us, holds frozen 10 us later
 * This starts the window midway between an output peak and the next reference
-* peak, so each detector sees exactly two whole peaks and no tail of a third.
-vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0)
-vclk clk_source 0 pwl(0 0 54.375u 0 54.376u {vdd})
+* peak. The strobe follows the freeze by 0.5 us and the decision is read 0.95 us
+* after the strobe, when rst rises again.
+vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0 55.825u 0 55.826u {vdd})
+vacq acq_source 0 pwl(0 0 44.375u 0 44.376u {vdd} 54.375u {vdd} 54.376u 0)
+vclk clk_source 0 pwl(0 0 54.875u 0 54.876u {vdd} 55.375u {vdd} 55.376u 0)
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
+xacq acq acq_source vdd 0 sg13g2_buf_1
+xacqb acqb acq_source vdd 0 sg13g2_inv_1
 xclk clk clk_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {vdd}
@@ -33,8 +37,8 @@ iref ib_ref 0 5u
 iout ib_out 0 5u
 icmp ib_cmp 0 5u
 
-xref tap hold_ref rst rstb ib_ref vdd_blocks 0 peak_detector
-xout outn hold_out rst rstb ib_out vdd_blocks 0 peak_detector
+xref tap hold_ref rst rstb acq acqb ib_ref vdd_blocks 0 peak_detector
+xout outn_matched hold_out rst rstb acq acqb ib_out vdd_blocks 0 peak_detector
 xcmp hold_ref hold_out clk decision ib_cmp vdd_blocks 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 
@@ -55,24 +59,24 @@ set minus = $&amp
 save decision hold_ref hold_out clk vdd i(vmeasure) xcmp.op
 alterparam amp_out = $plus
 reset
-tran 20n 54.6u 0 20n
-meas tran hold_ref_mv find v(hold_ref) at=54.3u
-meas tran hold_out_mv find v(hold_out) at=54.3u
-meas tran decision_plus find v(decision) at=54.6u
-meas tran t_decide when v(xcmp.op)=0.6 fall=1 from=54.375u
+tran 5n 55.85u 0 5n
+meas tran hold_ref_mv find v(hold_ref) at=54.85u
+meas tran hold_out_mv find v(hold_out) at=54.85u
+meas tran decision_plus find v(decision) at=55.825u
+meas tran t_decide when v(xcmp.op)=0.6 fall=1 from=54.875u
 meas tran idle_ua avg i(vmeasure) from=50u to=54u
-let decision_ns = (t_decide - 54.375e-6)*1e9
-* latch decision, timed from the clk edge at 54.375 us
+* latch decision, timed from the clk edge at 54.875 us
+let decision_ns = (t_decide - 54.875e-6)*1e9
 let hold_difference_mv = 1000*(hold_ref_mv - hold_out_mv)
 print decision_plus decision_ns hold_difference_mv idle_ua
 destroy all
 
 alterparam amp_out = $minus
 reset
-tran 20n 54.6u 0 20n
-meas tran hold_ref_mv find v(hold_ref) at=54.3u
-meas tran hold_out_mv find v(hold_out) at=54.3u
-meas tran decision_minus find v(decision) at=54.6u
+tran 5n 55.85u 0 5n
+meas tran hold_ref_mv find v(hold_ref) at=54.85u
+meas tran hold_out_mv find v(hold_out) at=54.85u
+meas tran decision_minus find v(decision) at=55.825u
 let hold_difference_mv = 1000*(hold_ref_mv - hold_out_mv)
 print decision_minus hold_difference_mv
 .endc

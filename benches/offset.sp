@@ -12,20 +12,24 @@ vtonep tonep_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 0) ac 1
 vtonen tonen_source 0 dc {vcm} sin({vcm} 0.1 200k 0 0 180) ac 1 180
 rtonep tonep_source tonep 1k
 rtonen tonen_source tonen 1k
-xdivider tonen tonep tap 0 divider
+xdivider tonen tonep tap outn outn_matched 0 divider
 
 * output path, lagging the tone by 90 degrees, into 2 pF
 vout out_source 0 dc {vcm+amp_out} sin({vcm} {amp_out} 200k 0 0 90) ac 1
 rout out_source outn 1k
 cload outn 0 2p
 
-* reset released 1.875 us after the output peak at 42.5 us, strobe 10 us later
+* reset released 1.875 us after the output peak at 42.5 us, holds frozen 10 us later
 * This starts the window midway between an output peak and the next reference
-* peak, so each detector sees exactly two whole peaks and no tail of a third.
-vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0)
-vclk clk_source 0 pwl(0 0 54.375u 0 54.376u {vdd})
+* peak. The strobe follows the freeze by 0.5 us and the decision is read 0.95 us
+* after the strobe, when rst rises again.
+vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0 55.825u 0 55.826u {vdd})
+vacq acq_source 0 pwl(0 0 44.375u 0 44.376u {vdd} 54.375u {vdd} 54.376u 0)
+vclk clk_source 0 pwl(0 0 54.875u 0 54.876u {vdd} 55.375u {vdd} 55.376u 0)
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
+xacq acq acq_source vdd 0 sg13g2_buf_1
+xacqb acqb acq_source vdd 0 sg13g2_inv_1
 xclk clk clk_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {vdd}
@@ -33,8 +37,8 @@ iref ib_ref 0 5u
 iout ib_out 0 5u
 icmp ib_cmp 0 5u
 
-xref tap hold_ref rst rstb ib_ref vdd 0 peak_detector
-xout outn hold_out rst rstb ib_out vdd 0 peak_detector
+xref tap hold_ref rst rstb acq acqb ib_ref vdd 0 peak_detector
+xout outn_matched hold_out rst rstb acq acqb ib_out vdd 0 peak_detector
 xcmp hold_ref hold_out clk decision ib_cmp vdd 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 
@@ -54,6 +58,8 @@ set low = $&low
 set high = $&high
 
 * bisection kept in shell variables, because every tran opens a new plot
+* A 5 ns step holds the trip point within 0.05 mV of a 2.5 ns run. At 20 ns the
+* peak detection error moved it by up to 2 mV from one release phase to the next.
 save decision vdd
 set flips = 0
 repeat 10
@@ -61,8 +67,14 @@ repeat 10
   set mid = $&mid
   alterparam amp_out = $mid
   reset
-  tran 20n 54.6u 0 20n
-  let level = v(decision)[length(v(decision)) - 1] - 0.5*v(vdd)[0]
+  tran 5n 55.85u 0 5n
+  let finish = time[length(time) - 1]
+  if finish < 55.84e-6
+    echo "error: the transient stopped before the read"
+    quit 1
+  end
+  meas tran decision_v find v(decision) at=55.825u
+  let level = decision_v - 0.5*v(vdd)[0]
   if level > 0
     set high = $mid
     let count = $flips + 1

@@ -1,4 +1,4 @@
-* Clocked comparator: resistively loaded PMOS preamp, StrongARM latch, NAND set-reset latch
+* Clocked comparator: resistively loaded PMOS preamp, StrongARM latch, NOR set-reset latch
 
 .subckt comparator inp inn clk out ib vdd vss
 
@@ -8,15 +8,16 @@ xmib ib ib vdd vdd sg13_lv_pmos w=20u l=2u
 xmtail tail ib vdd vdd sg13_lv_pmos w=20u l=2u
 * 5 uA tail, wide so it keeps 0.15 V at slow_cold with a 0.41 V input
 
-* preamp, gain 13, on only while clk is high
+* preamp, gain about 9 at tt, on only while clk is high
 * While clk is low the tail is held at vss, so the pair is off and its gate
 * capacitance sees fixed nodes only. A running pair lets the hold that falls
 * first pull the other down through the shared tail, which shifted the decision
 * by 7 mV at the hold with the output path lagging 90 degrees.
 xmclamp tail clkb vss vss sg13_lv_nmos w=2u l=0.13u
-xm1 an inp tail vdd sg13_lv_pmos w=60u l=5u
-xm2 ap inn tail vdd sg13_lv_pmos w=60u l=5u
+xm1 an inp tail tail sg13_lv_pmos w=60u l=5u
+xm2 ap inn tail tail sg13_lv_pmos w=60u l=5u
 * gm/ID 25 at 2.5 uA, WL = 300 um2 for 0.18 mV sigma(dVt)
+* Both wells sit on the tail, so the pair has no body effect at low holds.
 xrlp ap vss vss rppd w=1u l=941u
 xrln an vss vss rppd w=1u l=941u
 * 240 kohm at 255 ohm/sq, output common mode 0.6 V, 0.05 % sigma over 940 um2
@@ -45,10 +46,23 @@ xmr1 op clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr2 om clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr3 x1 clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr4 x2 clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* wiring on the latch nodes
+* Without it op and om rang from one time step to the next at the clk edge and
+* the transient stopped with a time step too small.
+cop op vss 5f
+com om vss 5f
+cx1 x1 vss 5f
+cx2 x2 vss 5f
+ccommon common vss 5f
 
 * set-reset latch holds the decision through the reset phase
-xnq q op qb vdd vss sg13g2_nand2_1
-xnqb qb om q vdd vss sg13g2_nand2_1
+* An inverter on each latch node keeps the set-reset latch's state off op and om.
+* A NAND latch read directly loaded op and om by an amount that followed the last
+* decision, which moved the threshold by 0.45 mV either way.
+xiop opb op vdd vss sg13g2_inv_1
+xiom omb om vdd vss sg13g2_inv_1
+xnq q omb qb vdd vss sg13g2_nor2_1
+xnqb qb opb q vdd vss sg13g2_nor2_1
 xbuf out q vdd vss sg13g2_buf_1
 xdummy spare qb vdd vss sg13g2_buf_1
 * balances the load on the two latch nodes

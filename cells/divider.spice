@@ -1,9 +1,8 @@
 * 1/sqrt(2) tap across the tone pins
 
-.subckt divider p n tap vss
+.subckt divider p n tap out out_matched vss
 * 41 equal rppd units of 2 kohm, 6 from p and 35 from n, so tap = cm + 29/41 (p - n)/2
-* 82 kohm across the pins loads the 1 kohm sources by 2.4 %, and the 10 kohm tap
-* impedance against the detector's 0.8 pF costs under 0.01 % at 200 kHz.
+* 82 kohm across the pins loads the 1 kohm sources by 2.4 %
 xrp1 p a1 vss rppd w=2u l=15.6u
 xrp2 a1 a2 vss rppd w=2u l=15.6u
 xrp3 a2 a3 vss rppd w=2u l=15.6u
@@ -46,4 +45,15 @@ xrn33 b32 b33 vss rppd w=2u l=15.6u
 xrn34 b33 b34 vss rppd w=2u l=15.6u
 xrn35 b34 tap vss rppd w=2u l=15.6u
 ctap tap vss 10f
+
+* matched source resistance for the output detector
+* The tap drives its detector through 10.2 kohm, and the detector's coupling resistor
+* draws a real current, so the tap alone lost 0.5 % of its amplitude against the
+* output detector. Five units in series give the output the same loss.
+xro1 out c1 vss rppd w=2u l=15.6u
+xro2 c1 c2 vss rppd w=2u l=15.6u
+xro3 c2 c3 vss rppd w=2u l=15.6u
+xro4 c3 c4 vss rppd w=2u l=15.6u
+xro5 c4 out_matched vss rppd w=2u l=15.6u
+cout out_matched vss 10f
 .ends divider

@@ -1,6 +1,6 @@
 * Negative-peak detector: AC-coupled PMOS follower onto a hold capacitor
 
-.subckt peak_detector in hold rst rstb ib vdd vss
+.subckt peak_detector in hold rst rstb acq acqb ib vdd vss
 
 * AC coupling to vss
 * The gate is biased at vss itself, so both detectors share an exact bias level
@@ -12,10 +12,25 @@ xrb gate vss vss rhigh w=0.5u l=358u
 cg gate vss 5f
 
 * follower
-xmf hold gate vss buffer sg13_lv_pmos w=15u l=10u
+xmf source gate drain vdd sg13_lv_pmos w=15u l=10u
 * weak inversion below 10 nA, WL = 150 um2 for 0.25 mV sigma(dVt)
-* The well is driven by the hold buffer. With the well at vdd the source junction
-* leaked 1.7 nA into hold at fast_hot (0.11 nA per um of width), 85 times the budget.
+* The well sits at vdd. A well on the hold buffer coupled each fall of the hold into
+* the gate through the gate-to-well capacitance, which moved the trip point with the
+* release phase. The source junction now leaks only while acquiring, since xa1 is
+* open during the freeze.
+
+* end-of-acquisition switches
+* Outside the window the follower is cut from hold and its drain is opened, so it
+* carries no current whatever the input does, and its source sits on the buffer.
+* The hold then sees only xa1 and xs2 with the buffer offset across them, and the
+* buffer's load does not move with the input's phase.
+xa1 hold acq source vss sg13_lv_nmos w=0.15u l=0.5u
+* small gate, since its gate tunnelling flows into hold while acquiring (1.8 nA/um2 at
+* fast_hot), and L = 0.5 um, since a 0.13 um switch leaked 0.7 nA during the freeze
+xa2 source acqb buffer vss sg13_lv_nmos w=0.5u l=0.5u
+xa3 drain acq vss vss sg13_lv_nmos w=1u l=0.13u
+csource source vss 2f
+cdrain drain vss 2f
 
 * hold capacitor
 xch hold vss cap_cmim w=36.3u l=36.3u
@@ -23,21 +38,20 @@ xch hold vss cap_cmim w=36.3u l=36.3u
 chold hold vss 10f
 
 * T-switch reset
-* While reset, the buffer copies a fixed level a little above the settled hold
-* and drives hold through xs1. While released it copies hold itself, so xs1
-* sees only the buffer offset. A fixed level moves both detectors' holds by the
-* same step after release, so the follower's gate-source coupling kicks both
-* gates alike.
-xs1 hold rst buffer vss sg13_lv_nmos w=0.5u l=1u
+* While reset, hold is pulled to a fixed level a little above its settled value,
+* from the replica below, and the buffer copies hold. While released the middle
+* node sits on the buffer, so xs2 sees only the buffer offset.
+xs1 level rst middle vss sg13_lv_nmos w=0.5u l=1u
+xs2 middle rst hold vss sg13_lv_nmos w=0.5u l=1u
 * long L and small drains, 0.1 pA off at fast_hot with a few mV across
-xsh hold rstb bufin vss sg13_lv_nmos w=0.5u l=0.5u
-xsr level rst bufin vss sg13_lv_nmos w=0.5u l=0.5u
-cbufin bufin vss 2f
+xsm middle rstb buffer vss sg13_lv_nmos w=0.5u l=0.5u
+* No switch with its gate at vdd may touch hold. Gate tunnelling of a 0.5 um x 0.5 um
+* switch from hold to the buffer input put 0.45 nA into hold at fast_hot.
 
 * reset level
-xmrep level vss vss level sg13_lv_pmos w=10u l=10u
-* same L and well bias as the follower, 10 nA/um, so the level sits about 0.12 V above
-* the settled hold at every corner
+xmrep level vss vss level sg13_lv_pmos w=4u l=10u
+* same L as the follower, 25 nA/um with its well on its source, so the level sits
+* 10 to 40 mV above the settled hold of the follower, whose well is at vdd
 xmpull level ib vdd vdd sg13_lv_pmos w=0.5u l=10u
 * 1/50 of the diode, 0.1 uA
 
@@ -48,7 +62,7 @@ xmtail tail ib vdd vdd sg13_lv_pmos w=1u l=2u
 * 1 uA buffer tail
 
 * hold buffer, unity-gain 5T OTA
-xmp1 diode bufin tail tail sg13_lv_pmos w=4u l=1u
+xmp1 diode hold tail tail sg13_lv_pmos w=4u l=1u
 * gm/ID 22 at 0.5 uA, PMOS inputs for the 0.08 to 0.45 V range, body at the tail for headroom at slow_cold
 xmp2 buffer buffer tail tail sg13_lv_pmos w=4u l=1u
 xmn1 diode diode vss vss sg13_lv_nmos w=4u l=2u
