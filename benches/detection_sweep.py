@@ -27,7 +27,7 @@ STROBE_AFTER_FREEZE = 0.5e-6
 STROBE_HIGH = 0.5e-6
 READ_AFTER_STROBE = 0.95e-6
 BRACKET_PCT = 4.0
-BISECTIONS = 8
+BISECTIONS = 7
 GOAL_PCT = 0.5
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*(Error|ERROR|Fatal)\b|failed!|not available", re.M)
 

@@ -58,8 +58,8 @@ set low = $&low
 set high = $&high
 
 * bisection kept in shell variables, because every tran opens a new plot
-* A 5 ns step holds the trip point within 0.05 mV of a 2.5 ns run. At 20 ns the
-* peak detection error moved it by up to 2 mV from one release phase to the next.
+* The step is 5 ns, since at 20 ns the peak detection error moved the trip point by
+* 2.5 mV. Halving it again moved the held difference by 0.01 mV.
 save decision vdd
 set flips = 0
 repeat 10

@@ -14,10 +14,11 @@ xmtail tail ib vdd vdd sg13_lv_pmos w=20u l=2u
 * first pull the other down through the shared tail, which shifted the decision
 * by 7 mV at the hold with the output path lagging 90 degrees.
 xmclamp tail clkb vss vss sg13_lv_nmos w=2u l=0.13u
-xm1 an inp tail tail sg13_lv_pmos w=60u l=5u
-xm2 ap inn tail tail sg13_lv_pmos w=60u l=5u
+xm1 an inp tail vdd sg13_lv_pmos w=60u l=5u
+xm2 ap inn tail vdd sg13_lv_pmos w=60u l=5u
 * gm/ID 25 at 2.5 uA, WL = 300 um2 for 0.18 mV sigma(dVt)
-* Both wells sit on the tail, so the pair has no body effect at low holds.
+* The wells stay at vdd. With them on the tail, the gate-to-well capacitance
+* dragged both holds up with the tail at slow_cold, and the pair never turned on.
 xrlp ap vss vss rppd w=1u l=941u
 xrln an vss vss rppd w=1u l=941u
 * 240 kohm at 255 ohm/sq, output common mode 0.6 V, 0.05 % sigma over 940 um2
@@ -30,8 +31,13 @@ xclkb clkb clk vdd vss sg13g2_inv_1
 xrdelay clk slow vss rhigh w=0.5u l=125u
 * 400 kohm with 0.5 pF, 200 ns, so the preamp outputs have reached 0.5 V
 xcdelay slow vss cap_cmim w=18.2u l=18.2u
-xdelay1 late slow vdd vss sg13g2_buf_1
-xdelay2 clkd late vdd vss sg13g2_buf_1
+* The slow ramp meets our own inverter with a capacitor on its output. Fed straight
+* into a standard-cell buffer, whose inner node has no capacitor, the switching
+* point stopped the transient with a time step too small.
+xdelayn late slow vss vss sg13_lv_nmos w=0.5u l=0.5u
+xdelayp late slow vdd vdd sg13_lv_pmos w=1u l=0.5u
+clate late vss 10f
+xdelay clkd late vdd vss sg13g2_inv_1
 
 * StrongARM latch, reset while clkd is low
 xmt common clkd vss vss sg13_lv_nmos w=8u l=0.13u

@@ -51,7 +51,7 @@ xsm middle rstb buffer vss sg13_lv_nmos w=0.5u l=0.5u
 * reset level
 xmrep level vss vss level sg13_lv_pmos w=4u l=10u
 * same L as the follower, 25 nA/um with its well on its source, so the level sits
-* 10 to 40 mV above the settled hold of the follower, whose well is at vdd
+* 40 to 60 mV above the held peak of the follower, whose well is at vdd
 xmpull level ib vdd vdd sg13_lv_pmos w=0.5u l=10u
 * 1/50 of the diode, 0.1 uA
 
