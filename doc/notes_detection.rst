@@ -103,7 +103,9 @@ Block              From ``ib`` (5 uA sunk by ``bias``)     Total at tt
 Results
 -------
 
-All figures are schematic, at nominal devices unless named. The trip error over
+All figures are schematic, at nominal devices unless named. The offset figures
+come from ``signoff sim signoff/leewaytune.toml offset --corner tt --samples
+30``, in which sample 23 stopped with 'timestep too small'. The trip error over
 the release phase is in the table of Detection sweep (``make detection-sweep``).
 
 =====================================================  =======================
@@ -120,6 +122,8 @@ Reset level above the held peak (same corners)         51, 57, 42 mV
 Comparator threshold shift with the last decision      under 6 uV
 Frozen hold leakage at fast_hot, hold at 0.25 V        5 pA (operating point)
 Frozen hold drift at fast_hot, 0.4 us after freezing   -62 pA equivalent
+``offset`` bench, sigma of 29 mismatch samples         1.49 mV (unmet)
+``offset`` bench, mean of the same samples             -0.07 mV
 =====================================================  =======================
 
 Design notes
@@ -245,5 +249,12 @@ Open items
   tail comes within 40 mV of ``vdd``, so the tail carries about 3.3 uA
   instead of 5 uA. The holds rose about 0.1 V when the follower's well moved
   to ``vdd``.
-- Each detector still has its own reset level from its own replica.
+- The offset sigma rose to 1.49 mV against a budget of 0.9 mV. The reset level
+  now sits only 40 to 60 mV above the held peak, so the hold keeps about a
+  quarter of its start, and each detector has its own replica and pull-up.
+  Both reset levels from one shared replica would make that start common; a
+  higher level cuts its weight but widens the spread over the release phase.
+- Sample 23 of the offset run stopped 155 ns after ``clk`` fell, where the
+  delayed clock resets the latch. The StrongARM's ``common`` node has no DC
+  path while the latch is reset, which is the next suspect.
 - The preamp gain is about 9 at tt and slow_cold, below the goal of 10.
