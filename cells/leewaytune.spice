@@ -21,10 +21,11 @@ xslave inp inn tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm iboa1 ib
 * amplitude detection
 * The detectors hold negative peaks, so the output detector follows outn and the divider tap
 * follows tonen. Both then peak with outp and tonep, and cmpout is high when the slave's output
-* is above 0.7071 of the tone.
-xdiv tonen tonep tap vss divider
-xpdout outn holdout pdrst pdrstb ibpdo vdd vss peak_detector
-xpdref tap holdref pdrst pdrstb ibpdr vdd vss peak_detector
+* is above 0.7071 of the tone. outn reaches its detector through the divider's matched
+* resistance, so both detectors see the same source.
+xdiv tonen tonep tap outn outnm vss divider
+xpdout outnm holdout pdrst pdrstb pdacq pdacqb ibpdo vdd vss peak_detector
+xpdref tap holdref pdrst pdrstb pdacq pdacqb ibpdr vdd vss peak_detector
 xcmp holdref holdout strobe cmpout ibcmp vdd vss comparator
 
 * aux comparator

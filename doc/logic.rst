@@ -154,7 +154,10 @@ is the place of the crossing within its half cycle. The random zone widens u by
 while the half-cycle grid, the spread of d and the zone make 0.68 us, but the
 grid cannot move the range by less than 0.5 us. With ``RELEASE_HALVES`` = 5
 the range is centred 0.21 us late, and with 4 it would be 1.25 to 1.93 us,
-0.29 us early, so we keep 5.
+0.29 us early, so we keep 5. The detection sweep (the Detection sweep document) backs that choice: at tt the trip error stays within
+-0.03 to +0.09 % from 1.75 to 2.5 us, against -0.47 % at 1.25 us, and at
+slow_cold it is -0.41 to -0.72 % over 1.75 to 2.5 us and -0.84 % at
+1.25 us.
 
 Fine step
 ~~~~~~~~~
@@ -248,9 +251,12 @@ the checks, each counted in ``failures``:
 - every control output in every half cycle, and the reset values
 - the coarse trial bits, the bank code in every half cycle against the
   search, and a trial bit set between the fine decisions
-- release on the half-clock grid and inside the window (``WINDOW_MIN`` 1.25 us
-  and ``WINDOW_MAX`` 2.5 us after the output peak, to be set from the
-  detection sweep), ``pd_acq`` rising with the release, 10.0 us of
+- release on the half-clock grid and inside the window (``WINDOW_MIN`` 1.5 us
+  and ``WINDOW_MAX`` 2.5 us after the output peak). A release after 2.25 us,
+  the end of the detectors' first window, is counted in ``late_releases``
+  (550 in ``make logic-figures``) and listed in ``signoff/pending``, not
+  failed
+- ``pd_acq`` rising with the release, 10.0 us of
   acquisition, the strobe 0.5 us after the freeze and 0.5 us high, ``pd_rst``
   rising at least 1.0 us after the strobe
 - 14 aux strobes, five main strobes, the LSB decision taken before ``ready``

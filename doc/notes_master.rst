@@ -58,8 +58,29 @@ The first whole-circuit transient ran at about 15 s of CPU per simulated
 microsecond, so 300 us would take over an hour. PSP evaluations dominate (about
 13 us each, over 400 MOS), and the 1 MHz edges keep the time step short. The
 delay cells of ``nonoverlap`` and the code-pin buffers were removed, and the
-calibration bench uses trapezoidal integration with reltol = 2e-3, which halved
-the iterations in an 8 us comparison.
+calibration bench first used trapezoidal integration with reltol = 2e-3, which
+halved the iterations in an 8 us comparison, but see the next note.
+
+Time step collapsed in the whole-circuit transient
+--------------------------------------------------
+
+With the tone at 18 degrees the whole circuit at tt stopped at 145.01 us with
+'timestep too small' (trouble with node ``ibias``), 10 ns after a falling
+clock edge, at the end of the master's sample pulse as ``p2`` rose. The bias
+line itself sat still at 0.3299 V through the last 200 points, while the
+clock, the phases and the bridge currents rang from step to step, which is
+the trapezoidal rule's own ringing. Runs of the same deck with itl4 = 50,
+reltol = 1e-3, vntol = 10 uV, a 2 pF pad capacitance on ``ibias`` or a 1 TOhm
+shunt all stopped at the same instant or earlier (70.6 to 85.0 us). Gear
+integration stopped at the first aux decision of the coarse search
+(32.65 us) instead, 150 ns after ``astrobe``. Gear with a 1 TOhm shunt from
+every node to ground (``rshunt``) ran to the end, and the bench now uses it.
+We read it as nodes with no DC path, such as the plates of the switched-off
+bank bits and the middle of an open T-switch, leaving Newton's matrix
+nearly singular when a latch fires. The shunt draws 0.3 pA at a 0.3 V hold,
+under 2 % of the detectors' 20 pA leakage budget. The whole transient at tt
+then took 25.3 CPU minutes (``signoff sim signoff/leewaytune.toml calibration
+--corner tt``, schematic).
 
 Tone phase lost when a zero crossing meets a clock edge
 -------------------------------------------------------

@@ -31,14 +31,16 @@ define logic_figure
 endef
 
 # The tone-phase sweeps print the range of release delays at both aux
-# latch delays, four lines in all, and the count of trims that missed the
-# nearest step by the search's own rounding, which is listed, not failed.
+# latch delays, four lines in all, and two listed counts that do not fail:
+# trims that missed the nearest step by the search's own rounding, and
+# releases after the detectors' first window.
 define logic_delays
 	grep -E '^release_delay_d[0-9]+_(min|max)_us = [0-9.]+$$' $(1) | grep -c . | grep -qx 4 \
 	    || { cat $(1) >&2; echo "$(1) has no release delay range" >&2; exit 1; }; \
 	grep -E '^release_delay_' $(1); \
-	grep -E '^coarse_rounding_misses = [0-9]+$$' $(1) \
-	    || { cat $(1) >&2; echo "$(1) printed no coarse_rounding_misses" >&2; exit 1; }
+	grep -E '^(coarse_rounding_misses|late_releases) = [0-9]+$$' $(1) | grep -c . | grep -qx 2 \
+	    || { cat $(1) >&2; echo "$(1) printed no coarse_rounding_misses or late_releases" >&2; exit 1; }; \
+	grep -E '^(coarse_rounding_misses|late_releases) = ' $(1)
 endef
 
 logic-figures: $(LOGIC_BUILD)/tb_cal_ctrl.vvp $(LOGIC_BUILD)/tb_cal_ctrl_reset.vvp

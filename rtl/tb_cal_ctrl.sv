@@ -14,8 +14,13 @@ module tb_cal_ctrl;
   localparam int LAST_HALF = 2 * LAST_CYCLE + 1;
 
   // Release window after the output peak, in ns
-  localparam real WINDOW_MIN = 1250.0;
+  // A release outside WINDOW_MIN to WINDOW_MAX fails. The detectors' first
+  // window ended at TARGET_MAX, and a release between TARGET_MAX and
+  // WINDOW_MAX is counted as a late release, listed but not failed, because
+  // the half-clock grid cannot hold every tone phase inside 0.75 us.
+  localparam real WINDOW_MIN = 1500.0;
   localparam real WINDOW_MAX = 2500.0;
+  localparam real TARGET_MAX = 2250.0;
 
   // An aux decision on a tone within ZONE ns of a zero crossing is random
   localparam real ZONE = 50.0;
@@ -61,6 +66,7 @@ module tb_cal_ctrl;
   // Check bookkeeping
   int failures = 0;
   int rounding_misses = 0;
+  int late_releases = 0;
   string case_name;
 
   task automatic check(input bit ok, input string what);
@@ -224,6 +230,7 @@ module tb_cal_ctrl;
     check(magnitude(grid - $floor(grid + 0.5)) < 0.001, "release off the half-cycle grid");
     check(aux_mode == AUX_TONE, "strobe without a tone");
     check(delay >= WINDOW_MIN && delay <= WINDOW_MAX, $sformatf("release %.0f ns after the output peak", delay));
+    if (delay > TARGET_MAX && delay <= WINDOW_MAX) late_releases++;
     if (delay < delay_min) delay_min = delay;
     if (delay > delay_max) delay_max = delay;
 
@@ -598,6 +605,7 @@ module tb_cal_ctrl;
     sweep(200.0, 32'd2003);
 
     $display("coarse_rounding_misses = %0d", rounding_misses);
+    $display("late_releases = %0d", late_releases);
     $display("failures = %0d", failures);
     $finish(0);
   end
