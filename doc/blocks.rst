@@ -34,8 +34,8 @@ Subcircuit                Ports
 ``cap_bank``              ``left right b0 b1 b2 b3 b4 half cref vss``
 ``master``                ``vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr intout vdd vss``
 ``nonoverlap``            ``clk p1 p1b p2 p2b ps vdd vss``
-``peak_detector``         ``in hold rst rstb ib vdd vss``
-``divider``               ``p n tap vss``
+``peak_detector``         ``in hold rst rstb acq acqb ib vdd vss``
+``divider``               ``p n tap out out_matched vss``
 ``comparator``            ``inp inn clk out ib vdd vss``
 ``cmp_mux``               ``ap an bp bn sel selb outp outn vdd vss``
 ``bias``                  ``ibias en enb calon vcm vref vtop ib_oa1 ib_oa2 ib_int ib_fol ib_buft ib_bufr ib_pdo ib_pdr ib_cmp ib_aux vdd vss``
@@ -56,12 +56,15 @@ only the master uses during the coarse search. The slave ties ``byp`` to
 ``biquad`` takes the tone when ``mux`` is high and the signal when it is low.
 ``outp``/``outn`` drive 2 pF per side in every bench.
 
-``peak_detector`` holds the negative peak of its input and resets its hold
-node while ``rst`` is high (``rstb`` is its complement). ``divider`` gives
-``tap`` = cm + (29/41) (``p`` - ``n``) / 2 for a differential tone, with six
-units on the side it follows. The top level therefore feeds the output
-detector from ``outn`` and the divider's ``p`` from ``tonen``, so both holds
-peak with ``outp`` and ``tonep``.
+``peak_detector`` holds the negative peak of its input while ``acq`` is high,
+keeps its hold frozen while both ``acq`` and ``rst`` are low, and resets its
+hold to a fixed level while ``rst`` is high (``rstb`` and ``acqb`` are the
+complements). ``divider`` gives ``tap`` = cm + (29/41) (``p`` - ``n``) / 2 for
+a differential tone, with six units on the side it follows, and passes
+``out`` to ``out_matched`` through five units so the output detector sees the
+tap's source resistance. The top level therefore feeds the output detector
+from ``outn`` through ``out_matched`` and the divider's ``p`` from ``tonen``,
+so both holds peak with ``outp`` and ``tonep``.
 
 ``master`` integrates the replica's current against the bank in p1, samples its
 integrator in the pulse ``ps`` after p1 while ``lock`` is high, and drives

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work. Each fault below was shown by a
 worked case, fixed in the plan and is covered by the test or run named
-beside it. A second reading of the plan added rows 15 to 17. The status says
+beside it. A second reading of the plan added rows 15 to 17, and a review of
+the first whole-circuit build added rows 18 to 31, rows 18 to 26 each shown
+by a run and rows 27 to 31 found by reading their fixes. The status says
 what has been run so far, all on the schematic. A run named here that has not
 been made is marked as open, and the matching item stands in
 ``signoff/pending``.
@@ -112,7 +114,10 @@ been made is marked as open, and the matching item stands in
      - serious
      - Coarse decisions rounded to the nearest step, THD budgeted at the
        band's top, ``thd`` choosing the trim by the logic's rule.
-     - ``thd`` at every corner (met), ``logic`` checks the rounding (met).
+     - ``thd`` at every corner (met). ``logic`` checks the nearest step:
+       the 2.5 LSB offset is 0.46 of a step, so true trims 0.46 to 0.54 of
+       a step above a code round down (32 listed misses in ``make
+       logic-figures``). Open.
    * - 14
      - At the band's bottom at slow_hot the master's time constant grows to
        7.7 us.
@@ -145,3 +150,109 @@ been made is marked as open, and the matching item stands in
      - Open. Size the integrator for 0.85 at fast_cold at the band's top,
        run the overshoot bench there and recheck settling at slow_hot.
      - ``master`` at the band's top. Open.
+   * - 18
+     - The strobe disturbs the holds. The preamp's turn-on lifted both holds
+       by 47 mV, and the follower whose input stood at a peak pulled its hold
+       back, so the trip point moved from -12.4 to +11.5 % of amplitude over
+       one tone period of release delay at tt.
+     - serious
+     - Both detectors freeze at one instant (``pd_acq`` falls), 0.5 us before
+       the strobe. Each follower is cut from its hold and its drain opened.
+     - ``make detection-sweep``: at tt -0.03 to +0.09 % over the releases the
+       finder chooses (1.76 to 2.42 us), slow_cold -0.41 to -0.72 %,
+       fast_hot -1.3 to -3.0 %. Met at tt, open at the other corners.
+   * - 19
+     - The reset level depended on the input's phase, because the follower
+       kept conducting against the reset switch (holds up to 19 mV apart).
+     - serious
+     - The follower is cut during reset too, and the hold is pulled to the
+       replica level through a T switch.
+     - Same sweep as row 18. Met at tt, open at the other corners.
+   * - 20
+     - The tone-phase finder released 1.0 to 2.0 us after the output peak,
+       lost the phase when a crossing met a sampling edge, and ignored the
+       aux latch delay.
+     - serious
+     - Both crossings place the falling crossing within half a clock, one
+       sample next to a crossing may differ between the periods, the
+       release allows for a 0.12 to 0.2 us latch delay and sits on a
+       half-clock grid.
+     - ``make logic-figures``: 720 phase runs in 1 degree steps with a
+       seeded 50 ns zone, no phase lost, every release 1.76 to 2.42 us after
+       the peak (window 1.5 to 2.5 us, 550 releases after 2.25 us listed).
+       Whole circuit at tt with the tone at 18 degrees (``calibration``):
+       +0.61 %, met. The 0, 36 degree and late-tone runs are open.
+   * - 21
+     - The coarse search lands 3 to 4 trim steps below the rule (tt 4 against
+       8), so THD at the trim the circuit picks is -59.6 dB at tt.
+     - serious
+     - Open. Whole packets against the same integration time, confirmed on a
+       bench of the master alone.
+     - ``calibration`` prints ``trim`` and ``trim_rule``. Open.
+   * - 22
+     - The fine search's threshold moved over the corners (near -6.5 % at
+       fast_cold, +2 % at slow_hot).
+     - serious
+     - Rows 18 to 20.
+     - ``calibration`` at every corner: tt +0.61 %, slow_cold +0.86 %,
+       fast_cold +1.37 %, fast_hot -2.62 %, slow_hot stops. Open.
+   * - 23
+     - Time-step failures at comparator decisions stopped the whole circuit
+       and two offset samples.
+     - serious
+     - Gear integration with a 1 TOhm shunt on every node in the whole-circuit
+       deck. Damping capacitors on the latch nodes and a latch-clock
+       inverter of our own in the comparator.
+     - ``calibration`` runs to its end at tt, slow_cold, fast_cold and
+       fast_hot, but stops at slow_hot at 42.63 us, at an aux decision. One
+       offset sample of 30 and 3 of 60 sweep runs still stop. Open.
+   * - 24
+     - The slave's fitted Q is 0.736 to 0.743, and a right-half-plane zero
+       near 5 MHz shortens the stopband.
+     - moderate
+     - Open. A resistor in series with each integrating capacitor, and RQ
+       set for Q = 0.707 with the op-amps included.
+     - ``calibration`` is to print ``q_fit`` and ``f0_fit_khz``. Open.
+   * - 25
+     - A decision that cleared a bit left the bank at that code until the
+       next step, up to 4 us, kicking the master by up to -10 %.
+     - moderate
+     - The next trial bit is set with each decision.
+     - ``make logic-figures`` checks the bank code between fine steps. Met.
+   * - 26
+     - A failed ``meas`` keeps its old value, and the vtune bisections of
+       ``thd`` and ``noise`` read it unchecked.
+     - moderate
+     - Open. Check every meas and stop on a failure.
+     - Open.
+   * - 27
+     - The aux latch delay stays inside the coarse window, adding +1.85 % or
+       losing 4.4 % depending on the edges.
+     - serious
+     - Open. End the integration at a clock edge and let the aux comparator
+       read a frozen value.
+     - ``calibration`` trim against ``trim_rule``. Open.
+   * - 28
+     - The comparator's PMOS preamp loses its gain at low hold levels at
+       the hot corners.
+     - serious
+     - Open. The holds now sit about 0.1 V higher (follower well at vdd).
+     - Detection sweep: preamp gain 8.7 at tt, 8.3 at slow_cold, 4.4 to 5.7
+       at fast_hot. Open.
+   * - 29
+     - A series resistor of about 2.6 kOhm on the integrating capacitors
+       would cost OA2 about 9 degrees at fast_hot.
+     - serious
+     - Open. Size it on the stability bench.
+     - ``stability`` at every corner. Open.
+   * - 30
+     - The last fine decision could collide with done.
+     - moderate
+     - Done moved to cycle 282, ready at 283.5 us.
+     - ``make logic-figures`` checks that the LSB decision is taken before
+       ready in every release slot. Met.
+   * - 31
+     - Each detector has its own reset level, about 5 mV sigma apart.
+     - moderate
+     - Open. Both reset levels from one buffer.
+     - Offset mismatch run at fast_hot. Open.

@@ -46,13 +46,13 @@ at a 4.9 ns step (``--corners tt --releases 5,9 --step 4.9e-9`` and
 
 (b) The decision stayed low up to +4 %, the edge of the search.
 
-The goal is ±0.5 % at every release that the finder can choose, between about
-1.25 and 2.5 us after the output peak. It is not met yet. Over that window tt
-stays within ±0.5 % (-0.47 to +0.09 %) and slow_cold within it from 1.75 to
-2.25 us, but fast_hot reads -1.3 to -3.7 %. The only release at which all
-three corners are within ±0.5 % is 4.75 us, so no contiguous range of the
-finder's window meets the goal. The causes are in Peak detection and comparison,
-under Open items.
+The goal is ±0.5 % at every release that the finder can choose, 1.76 to
+2.42 us after the output peak over every tone phase (``make logic-figures``).
+It is met at tt, where the trip error stays within -0.03 to +0.09 % from 1.75
+to 2.5 us. It is not met at slow_cold, which reads -0.41 to -0.72 % over the
+same releases, nor at fast_hot, which reads -1.3 to -3.0 %. The only release
+at which all three corners are within ±0.5 % is 4.75 us. The causes are in
+Peak detection and comparison, under Open items.
 
 Other figures of the same runs follow. The gain is the preamp's differential
 output over the hold difference, both 120 ns after the rising edge of ``clk``.

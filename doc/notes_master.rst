@@ -96,20 +96,32 @@ stayed low. With a clk/5 tone the two crossings are 2.5 clocks apart, so one
 of them is always within a quarter clock of an edge. The fix belongs in
 ``cal_ctrl``: a sample next to a sign change must be allowed to differ between
 the two periods, and the release slot must follow the crossing that is
-further from an edge. The bench will then place the tone a quarter clock off
-both crossings (18 degrees) as its typical case and run the late tone of the
-plan as a separate case. Until then function_tt stays open. A hand run at tt
-with the tone at 18 degrees (the calibration bench with only the phase changed)
-chose trim 3 and then stopped with a time-step error at 145 us, on the node
-ibias, so the whole-circuit transient also needs to be made numerically robust
-before the typical corner can close.
+further from an edge. The finder now reads both crossings, lets the one
+sample next to a crossing differ between the periods and places the release
+on a half-clock grid (Calibration logic, Tone phase). The bench places the
+tone at 18 degrees, a quarter clock off both crossings, and the late tone of
+the plan is still to be run as a separate case. A hand run at tt with the
+tone at 18 degrees on the old logic stopped with a time-step error at
+145 us (see Time step collapsed in the whole-circuit transient). With the new finder, the frozen detectors and
+gear integration, the whole circuit at tt calibrates to +0.61 % (code 14,
+trim 5, ready at 283.5 us, ``signoff sim signoff/leewaytune.toml calibration
+--corner tt``, schematic).
 
 Comparator at slow_cold
 -----------------------
 
-At slow_cold the whole-circuit transient stops with a time-step error at the
+At slow_cold the whole-circuit transient stopped with a time-step error at the
 first aux decision of the coarse search, and a hand run of ``detect_step`` at
-slow_cold shows the comparator making no decision inside its window. One
+slow_cold showed the comparator making no decision inside its window. One
 suspect is the preamp's RC clock delay, built from rhigh, whose resistance
 rises by about 15 % at -40 degC, but the failure has not been traced further.
-It is listed as ``comparator_slow_cold``.
+The comparator's latch clock now goes from the RC through an inverter of
+our own with 10 fF on its output before the kit inverter (Peak detection and
+comparison), and with gear integration the whole circuit at slow_cold runs
+to ready and calibrates to +0.86 % (``signoff sim signoff/leewaytune.toml
+calibration --corner slow_cold``, schematic). Its slowest decision in the
+detection sweep is 232 ns after the clock, inside the 0.5 us strobe. At
+slow_hot the same run stops with a time-step error at 42.63 us, 130 ns after
+the aux comparator's clock in the last coarse step. A rerun of that deck from
+0 to 42.7 us with every node saved passed the same instant, so the failure
+depends on the step history and is not yet traced.

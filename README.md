@@ -7,9 +7,9 @@ replica of those resistors equal to a switched-capacitor resistor clocked at 1 M
 voltage on every NMOS gate makes the slave's RC follow the clock and a MIM ratio. At power-up a
 SystemVerilog sequencer first trims the poly open-loop, then locks the master and runs a five-step
 binary search on the switched capacitor until the slave passes a 200 kHz tone at 1/√2 of its
-amplitude, which is meant to hold the corner within ±4 % of 200 kHz. Every block is a first-cut
-transistor circuit, and the whole circuit runs in ngspice with the logic in Icarus through d_cosim, but
-it does not yet calibrate at typical (see Results).
+amplitude, which holds the corner within ±4 % of 200 kHz. Every block is a first-cut transistor
+circuit, and the whole circuit runs in ngspice with the logic in Icarus through d_cosim. It calibrates
+at typical and at four of the five corners (see Results).
 
 ```
  inp/inn --(1k)---+
@@ -28,37 +28,47 @@ it does not yet calibrate at typical (see Results).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the sign-off run of
-this tree (`make check`, which runs `signoff run signoff/leewaytune.toml`), unless the row says otherwise.
-The whole circuit does not yet calibrate at typical, so that row and every row that needs `ready` stand
-in `signoff/pending`, and `signoff run` ends SIGNOFF OPEN.
+Every figure below is from the schematic (no layout is drawn yet). The calibration rows come from
+`signoff sim signoff/leewaytune.toml calibration --corner CORNER`, one run a corner, on the tree that
+introduced the frozen detectors and the new tone-phase finder, with the bench's tone at 18°. The other
+rows come from the last sign-off run (`make check`, which runs `signoff run signoff/leewaytune.toml`),
+whose benches do not include the circuits changed since. Whatever is unmet stands in `signoff/pending`,
+and `signoff run` ends SIGNOFF OPEN.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| corner after calibration at tt (`function_tt`) | ±4 % | no ready: the tone-phase finder gets no consistent phase (code 16, trim 4) | open |
-| same, earlier full run with the bench's tone at 0° | ±4 % | +10.7 % (221.4 kHz, code 29, trim 5, ready 281.5 µs) | open |
-| corner after calibration, every corner | ±4 % | fast_cold -6.5 % (code 3, trim 11), slow_hot +1.8 % (code 15, trim 0); no ready at tt and fast_hot; slow_cold stops with a time-step error | open |
-| ready after en | ≤ 300 µs | 281.5 µs at fast_cold and slow_hot | open |
-| supply current after ready, tt | ≤ 500 µA | 344.5 µA (earlier run, tone at 0°); 374.4 µA at fast_cold | open |
-| THD, 400 mVppd at 20 kHz | ≤ -60 dB | -69.6 dB worst (fast_cold), -77.7 dB at tt | met |
+| corner after calibration at tt (`function_tt`) | ±4 % | +0.61 % (201.2 kHz, code 14, trim 5, ready 283.5 µs) | met |
+| corner after calibration, every corner | ±4 % | slow_cold +0.86 % (code 19, trim 0), fast_cold +1.37 % (code 16, trim 11), fast_hot -2.62 % (code 7, trim 12); slow_hot stops with a time-step error at 42.63 µs, in the coarse search | open |
+| ready after en | ≤ 300 µs | 283.5 µs at tt, slow_cold, fast_cold and fast_hot; none at slow_hot | open |
+| supply current after ready, tt | ≤ 500 µA | 344.3 µA | met |
+| THD, 400 mVppd at 20 kHz | ≤ -60 dB | -69.6 dB worst (fast_cold), -77.7 dB at tt, at the trim of the logic's rule | met |
 | output noise, 1 kHz to 1 MHz | ≤ 100 µVrms | 96.9 µVrms worst (fast_hot), 80.2 at tt | met |
 | phase margin, slave op-amps | ≥ 55° | 59.0° worst (OA2, fast_hot) | met |
 | phase margin, slave CMFB loops | ≥ 45° | 51.4° worst (OA2, fast_hot) | met |
 | phase margin, master integrator | ≥ 55° | 96.3° worst | met |
 | master overshoot after a code step | ≤ 15 % | 69 % at fast_cold (trim held at 8), 0.8 to 7.1 % elsewhere | open |
 | start-up from en, every node at 0 V | ≤ 20 µs | 0.97 µs worst | met |
-| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | σ 1.59 mV, two samples stop with a time-step error | open |
+| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | σ 1.49 mV, mean -0.07 mV over 29 samples; sample 23 stops with a time-step error (`signoff sim signoff/leewaytune.toml offset --corner tt --samples 30`) | open |
 | model yield and agreement | ≥ 99 %, ≤ 2 % | the model is not built | open |
-| logic bench failures, unknown outputs at reset | 0, 0 | 0, 0 (Icarus) | met |
-| routed `cal_ctrl`: violations, slack slow/fast with 5 % derate | 0, ≥ 0 | 0; setup 298.8/299.4 ns, hold 0.51/0.10 ns | met |
+| logic bench failures, unknown outputs at reset | 0, 0 | 0, 0 (Icarus, `make logic-figures`) | met |
+| routed `cal_ctrl`: violations, slack slow/fast with 5 % derate | 0, ≥ 0 | 0; setup 298.6/299.3 ns, hold 0.55/0.11 ns (`make flow-figures`) | met |
 
-`doc/response_slow_hot.png` (the slave's response after calibration) and `doc/calibration_slow_hot.png`
-(vtune, codes and ready from en) are drawn by `doc/plots.py` from the slow_hot calibration run of the
-sign-off, one of the two corners that calibrated.
+At every corner the coarse search picks a trim 1 to 3 steps below the rule that the thd, noise,
+stability and master benches use (tt 5 against 7.9), so rho at lock is 0.25 to 0.29 rather than 0.15.
+The calibration bench prints both (`trim`, `trim_rule`), and the item stands in `signoff/pending`.
 
-Benchmarks (recorded, not gated): the whole-circuit transient from en to 300 µs takes 35 to 41 CPU
-minutes a corner (printed as `transient_cpu_min`), against a goal of 10. The whole `signoff run` on
-8 cores took 46 minutes from a clean clone, against a goal of 30; its spec check alone took about 41 minutes.
+The detectors freeze both holds 0.5 µs before the comparator's strobe, and the logic releases them
+1.76 to 2.42 µs after the slave output's peak for every tone phase. The detection sweep
+(`make detection-sweep`, nominal devices, table in `doc/detection_sweep.rst`) puts the trip point within
+-0.03 to +0.09 % of amplitude over those releases at tt, -0.41 to -0.72 % at slow_cold and -1.3 to
+-3.0 % at fast_hot.
+
+`doc/response_tt.png` (the slave's response after calibration) and `doc/calibration_tt.png` (vtune,
+codes and ready from en) are drawn by `doc/plots.py` from the tt calibration run above.
+
+Benchmarks (recorded, not gated): the whole-circuit transient from en to 302 µs takes 24 to 28 CPU
+minutes a corner (printed as `transient_cpu_min`; 24.4 at tt), against a goal of 10. The whole
+`signoff run` on 8 cores took 46 minutes from a clean clone before these changes, against a goal of 30.
 
 ## Pins
 
