@@ -28,12 +28,11 @@ at typical and at four of the five corners (see Results).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The calibration rows come from
-`signoff sim signoff/leewaytune.toml calibration --corner CORNER`, one run a corner, on the tree that
-introduced the frozen detectors and the new tone-phase finder, with the bench's tone at 18°. The other
-rows come from the last sign-off run (`make check`, which runs `signoff run signoff/leewaytune.toml`),
-whose benches do not include the circuits changed since. Whatever is unmet stands in `signoff/pending`,
-and `signoff run` ends SIGNOFF OPEN.
+Every figure below is from the schematic (no layout is drawn yet) and comes from the sign-off run of
+this tree from a clean clone (`make check`, which runs `signoff run signoff/leewaytune.toml`), with
+the bench's tone at 18°, unless the row says otherwise. Separate runs of the calibration bench at each
+corner (`signoff sim signoff/leewaytune.toml calibration --corner CORNER`) gave the same figures.
+Whatever is unmet stands in `signoff/pending`, and `signoff run` ends SIGNOFF OPEN.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
@@ -48,7 +47,7 @@ and `signoff run` ends SIGNOFF OPEN.
 | phase margin, master integrator | ≥ 55° | 96.3° worst | met |
 | master overshoot after a code step | ≤ 15 % | 69 % at fast_cold (trim held at 8), 0.8 to 7.1 % elsewhere | open |
 | start-up from en, every node at 0 V | ≤ 20 µs | 0.97 µs worst | met |
-| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | σ 1.49 mV, mean -0.07 mV over 29 samples; sample 23 stops with a time-step error (`signoff sim signoff/leewaytune.toml offset --corner tt --samples 30`) | open |
+| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | not measured, because sample 23 stops with a time-step error; σ 1.49 mV, mean -0.07 mV over the other 29 (`signoff sim signoff/leewaytune.toml offset --corner tt --samples 30`) | open |
 | model yield and agreement | ≥ 99 %, ≤ 2 % | the model is not built | open |
 | logic bench failures, unknown outputs at reset | 0, 0 | 0, 0 (Icarus, `make logic-figures`) | met |
 | routed `cal_ctrl`: violations, slack slow/fast with 5 % derate | 0, ≥ 0 | 0; setup 298.6/299.3 ns, hold 0.55/0.11 ns (`make flow-figures`) | met |
@@ -64,11 +63,12 @@ The detectors freeze both holds 0.5 µs before the comparator's strobe, and the 
 -3.0 % at fast_hot.
 
 `doc/response_tt.png` (the slave's response after calibration) and `doc/calibration_tt.png` (vtune,
-codes and ready from en) are drawn by `doc/plots.py` from the tt calibration run above.
+codes and ready from en) are drawn by `doc/plots.py` from the separate tt run of the calibration bench.
 
-Benchmarks (recorded, not gated): the whole-circuit transient from en to 302 µs takes 24 to 28 CPU
-minutes a corner (printed as `transient_cpu_min`; 24.4 at tt), against a goal of 10. The whole
-`signoff run` on 8 cores took 46 minutes from a clean clone before these changes, against a goal of 30.
+Benchmarks (recorded, not gated): the whole-circuit transient from en to 302 µs took 27.2 to 29.4 CPU
+minutes a corner in the sign-off run (printed as `transient_cpu_min`; 24.4 at tt when run alone), against
+a goal of 10. The whole `.ci/run` on 8 cores took 30.3 minutes (1817 s) from a clean clone with an empty
+HOME, against a goal of 30; its spec check alone took 29.6 minutes.
 
 ## Pins
 
