@@ -42,6 +42,9 @@ def transient(folder, header, netlist, vdd):
     text = f"""* leewaytune calibration, whole circuit from en
 {includes(header, netlist, PARENTS)}
 .model cal_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["./cal_ctrl.vvp"])
+
+* Trapezoidal integration stopped with a time step too small after clock edges, and gear
+* alone at aux decisions. A 1 TOhm shunt on every node gives floating plates a DC path.
 .options method=gear reltol=2e-3 rshunt=1e12
 
 * supply and bias from the bench
