@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.spicerun import ROOT, includes, run, signoff_files, values  # noqa: E402
 from measure.corner import MeasurementError, corner_error_pct, corner_hz, first_rise, window_average  # noqa: E402
+from measure.shape import fit_lowpass  # noqa: E402
 
 PARENTS = ["rmos", "biquad", "master", "leewaytune"]
 EN_RISE = 2e-6
@@ -188,6 +189,9 @@ def main():
     corner = corner_hz(frequency, gain)
     print(f"corner_khz = {corner / 1e3:.3f}")
     print(f"dc_gain = {gain[0]:.5f}")
+    f0, q, _ = fit_lowpass(frequency, gain)
+    print(f"f0_fit_khz = {f0 / 1e3:.3f}")
+    print(f"q_fit = {q:.4f}")
     print(f"corner_error_pct = {corner_error_pct(corner):.3f}")
     return 0
 

@@ -12,10 +12,13 @@ xm3 xa cmc vss vss sg13_lv_nmos w=8u l=5u ng=2        $ gm/ID 9.5 at 10 uA, 40 u
 xm4 xb cmc vss vss sg13_lv_nmos w=8u l=5u ng=2
 
 * output stage
-xm6 outp xa vss vss sg13_lv_nmos w=6u l=0.5u ng=4     $ gm/ID 13 at 30 uA, 390 uS, VDS,sat 0.12 V below the 0.17 V swing floor
-xm8 outn xb vss vss sg13_lv_nmos w=6u l=0.5u ng=4
-xm7 outp ib vdd vdd sg13_lv_pmos w=24u l=1u ng=4      $ 6x bias, 30 uA
-xm9 outn ib vdd vdd sg13_lv_pmos w=24u l=1u ng=4
+* The 10 pF integrating capacitor feeds the input forward to the output around this stage, a zero
+* at gm6/(2 pi C). At 390 uS it sat near 6 MHz and cost 3 to 7 dB of stopband from 5 to 10 MHz, so
+* the stage runs at 45 uA for about 580 uS. A series resistor on the capacitor made it worse.
+xm6 outp xa vss vss sg13_lv_nmos w=9u l=0.5u ng=6     $ gm/ID 13 at 45 uA, VDS,sat 0.12 V below the 0.17 V swing floor
+xm8 outn xb vss vss sg13_lv_nmos w=9u l=0.5u ng=6
+xm7 outp ib vdd vdd sg13_lv_pmos w=36u l=1u ng=6      $ 9x bias, 45 uA
+xm9 outn ib vdd vdd sg13_lv_pmos w=36u l=1u ng=6
 
 * Miller compensation with nulling resistor
 xrza outp za vss rppd w=1u l=19u                      $ 5 kOhm, zero near the second pole

@@ -11,8 +11,10 @@ xr1tp tonep t1p vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
 xr1tn tonen t1n vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
 
 * RQ, damping of the first integrator
-xrqp o1n vg1p vtune sh0 sh1 sh2 sh3 vss vss rmos units=5
-xrqn o1p vg1n vtune sh0 sh1 sh2 sh3 vss vss rmos units=5
+* Q is RQ/R, but the op-amps' phase lag lifts it by 3.6 to 4.4 % over the corners, so RQ is 4.79
+* units instead of 5 for a fitted Q of 0.7071.
+xrqp o1n vg1p vtune sh0 sh1 sh2 sh3 vss vss rmos units=4.79
+xrqn o1p vg1n vtune sh0 sh1 sh2 sh3 vss vss rmos units=4.79
 
 * R2 into the second integrator
 xr2p o1p vg2p vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
