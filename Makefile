@@ -36,3 +36,17 @@ clean:
 .PHONY: detection-sweep
 detection-sweep:
 	$(PYTHON) benches/detection_sweep.py
+
+# slave_core layout, its picture and its own sign-off configuration
+.PHONY: layout layout-plot signoff-layout
+layout:
+	$(PYTHON) layout/slave_core.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/slave_core.gds doc/slave_core_layout.png
+
+signoff-layout: layout
+	$(SIGNOFF) run signoff/slave_core.toml
+
+all: layout
+check: signoff-layout

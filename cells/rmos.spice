@@ -35,3 +35,29 @@ xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
 cw3 t3 vss 3f
 cwm mid vss 3f
 .ends rmos
+
+* The same string without the estimated wire load, for slave_core, whose extracted layout brings
+* its own. Keep its devices equal to those of rmos above.
+.subckt rmos_drawn a b vtune sh0 sh1 sh2 sh3 byp vss params: units=7
+.param lfix={units*26.99u - 0.274u}
+.param lstep={units*1.3122u}
+.param lcon=0.274u
+.param wsw={70u/units}
+
+* fixed poly and trim segments
+xfix a t3 vss rppd w=1u l={lfix}
+xseg3 t3 t2 vss rppd w=1u l={8*lstep - lcon}
+xseg2 t2 t1 vss rppd w=1u l={4*lstep - lcon}
+xseg1 t1 t0 vss rppd w=1u l={2*lstep - lcon}
+xseg0 t0 mid vss rppd w=1u l={lstep - lcon}
+
+* trim switches
+xsw3 t3 sh3 t2 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw2 t2 sh2 t1 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
+
+* triode group and bypass
+xtri mid vtune b vss sg13_lv_nmos w=8u l={units*1u}
+xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
+.ends rmos_drawn

@@ -3,26 +3,26 @@
 .subckt slave_core sigp sign tonep tonen s1p s1n t1p t1n vg1p vg1n o1p o1n vg2p vg2n o2p o2n f3p f3n vtune sh0 sh1 sh2 sh3 vss
 
 * R1 from the signal, one string a side
-xr1sp sigp s1p vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
-xr1sn sign s1n vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
+xr1sp sigp s1p vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
+xr1sn sign s1n vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
 
 * R1 from the tone
-xr1tp tonep t1p vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
-xr1tn tonen t1n vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
+xr1tp tonep t1p vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
+xr1tn tonen t1n vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
 
 * RQ, damping of the first integrator
 * Q is RQ/R, but the op-amps' phase lag lifts it by 3.6 to 4.4 % over the corners, so RQ is 4.79
 * units instead of 5 for a fitted Q of 0.7071.
-xrqp o1n vg1p vtune sh0 sh1 sh2 sh3 vss vss rmos units=4.79
-xrqn o1p vg1n vtune sh0 sh1 sh2 sh3 vss vss rmos units=4.79
+xrqp o1n vg1p vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=4.79
+xrqn o1p vg1n vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=4.79
 
 * R2 into the second integrator
-xr2p o1p vg2p vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
-xr2n o1n vg2n vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
+xr2p o1p vg2p vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
+xr2n o1n vg2n vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
 
 * R3 back to the first integrator, crossed
-xr3p o2n f3p vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
-xr3n o2p f3n vtune sh0 sh1 sh2 sh3 vss vss rmos units=7
+xr3p o2n f3p vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
+xr3n o2p f3n vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
 
 * 10 pF a side as ten 1 pF units, bottom plate on the op-amp output
 xc1p0 vg1p o1n cap_cmim w=25.77u l=25.77u
@@ -66,13 +66,4 @@ xc2n7 vg2n o2p cap_cmim w=25.77u l=25.77u
 xc2n8 vg2n o2p cap_cmim w=25.77u l=25.77u
 xc2n9 vg2n o2p cap_cmim w=25.77u l=25.77u
 
-* wire load of the virtual grounds and outputs across the array
-cwg1p vg1p vss 20f
-cwg1n vg1n vss 20f
-cwg2p vg2p vss 20f
-cwg2n vg2n vss 20f
-cwo1p o1p vss 20f
-cwo1n o1n vss 20f
-cwo2p o2p vss 20f
-cwo2n o2n vss 20f
 .ends slave_core
