@@ -133,3 +133,40 @@ Leakage in DC resistance checks
     A 1 mV DC test of the string read several kOhm high at fast_hot,
     because junction leakage at 125 °C is comparable with 13 nA of test
     current. The string is measured by AC everywhere instead.
+
+Layout
+------
+
+``slave_core`` is drawn by ``layout/slave_core.py``, described in
+``doc/slave_core_layout.rst``. The core's strings use ``rmos_drawn``, which is
+``rmos`` without its estimated wire load, and the core's own estimated loads
+(20 fF on each virtual ground and output) are gone, because the extracted
+netlist now brings the wiring. The master and the benches' replicas keep
+``rmos`` with its load until they are drawn.
+
+Every drawn bar has its own pair of contacts, so a 7 unit string is 1.0 %
+above the schematic at tt (10.615 against 10.513 kOhm per unit at code 8,
+``core_strings`` bench). RQ has more pieces per unit than R1 to R3, which
+adds about 0.15 % to the spread of resistance per unit between strings.
+
+Design failures met while drawing:
+
+Untied substrate
+    The first LVS put the bodies of all 60 NMOS on an untied substrate net.
+    The metal1 riser of each substrate tie started 30 nm above the tie's own
+    metal1, so no tie reached ``vss``. The riser now overlaps the tie.
+
+Small metal islands
+    Stacked vias left metal2 to metal4 pads of 0.29 um square (0.084 um²),
+    under the 0.144 um² minimum area (M2.d to M4.d, 132 places). Every
+    intermediate pad is now 0.29 by 0.52 um.
+
+Wide Metal5 plates
+    The Metal5 bottom-plate buses ran 0.5 um from the plates of the other
+    group, but a line wider than 5 um needs 0.6 um over a parallel run of
+    10 um (M5.f, 115 places). The buses moved 0.2 um further out.
+
+Neighbouring landings
+    RQn and R2p both start on ``o1p`` and their tracks are neighbours, so
+    their via pads at the trunk sat 0.18 um apart (M2.b, M3.b). The two
+    landings of a net are now joined on metal2 and metal3.

@@ -9,7 +9,7 @@ import gdstk
 STRING_UNITS = {"r1s": 7, "r1t": 7, "rq": 4.79, "r2": 7, "r3": 7}
 CAP_SIDE = 25.77
 
-# string ends: (a, b) for each string, p side then n side
+# string ends (a, b)
 STRINGS = {
     "r1sp": ("sigp", "s1p"), "r1sn": ("sign", "s1n"),
     "r1tp": ("tonep", "t1p"), "r1tn": ("tonen", "t1n"),
@@ -18,10 +18,10 @@ STRINGS = {
     "r3p": ("o2n", "f3p"), "r3n": ("o2p", "f3n"),
 }
 
-# integrating groups: (top plate, bottom plate)
+# integrating groups (top plate, bottom plate)
 GROUPS = {"c1p": ("vg1p", "o1n"), "c1n": ("vg1n", "o1p"), "c2p": ("vg2p", "o2n"), "c2n": ("vg2n", "o2p")}
 
-# MIM rows, bottom to top; the first group of a row takes its top plate up, the second down
+# MIM rows, bottom to top. The first group of a row takes its top plate up, the second down.
 MIM_ROWS = [
     ["c2p", "c1p", "c2p", "c2p", "c1p", "c2p", "c1p", "c2p"],
     ["c2n", "c1n", "c2n", "c2n", "c1n", "c2n", "c1n", "c2n"],
@@ -93,7 +93,7 @@ def via(x, y, low, high):
             box(VIAS[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
         else:
             box(VIAS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    # pads 0.29 by 0.52 um, which meets the minimum area of a metal2 to metal5 island
+    # Pads are 0.29 by 0.52 um, because a 0.29 um square is under the 0.144 um2 minimum area of an island.
     for level in range(low, high + 1):
         half_x, half_y = 0.145, 0.26
         if level == 5 and high == 6:
@@ -226,7 +226,7 @@ def draw_mim():
                 metal(5, centre - 2.0, y + CAP_SIDE + 0.6, centre + 2.0, bottom_y + 0.5)
                 bus(bottom_net, 5, bottom_y, centre)
 
-    # buses run out to their trunks: bottom plates left, top plates right
+    # bottom-plate buses to the left trunks, top-plate buses to the right
     for (net, level, y), (x0, x1) in buses.items():
         if level == 5:
             trunk = LEFT_TRUNK[net]
@@ -237,7 +237,7 @@ def draw_mim():
             metal(6, x0 - 2.0, y - 1.0, trunk + 0.82, y + 1.0)
             via(trunk, y, 4, 6)
 
-    # dummy ring: plates tied through a tab outside the MIM, neighbours strapped
+    # dummy ring, plates tied through a tab outside the MIM
     last_column, last_line = MIM_COLUMNS - 1, MIM_LINES - 1
     for line in range(MIM_LINES):
         for column in range(MIM_COLUMNS):
@@ -283,7 +283,7 @@ def distribution(net):
     return DISTRIBUTION_Y + 0.8 * DISTRIBUTION_NETS.index(net)
 
 
-# trim slices: segment bars, switches, triode group and bypass
+# trim slices
 
 def string_units(name):
     return STRING_UNITS[string_of(name)]
@@ -330,7 +330,7 @@ def draw_slice(name, x0):
     bars = [x0 + 0.5 + 2 * index for index in range(8)]
     tops = [rppd(x, TRIM_Y, length) for x, length in zip(bars, lengths)]
 
-    # series straps: bottoms 0-1 2-3 4-5 6-7, tops 1-2 3-4 5-6
+    # series straps
     for first in (0, 2, 4, 6):
         metal(1, bars[first] + 0.02, TRIM_Y - 0.43, bars[first + 1] + 0.98, TRIM_Y - 0.13)
     for first in (1, 3, 5):
@@ -369,7 +369,7 @@ def draw_slice(name, x0):
     vwire(1, x0 + 15.0, MOS_TOP - 1.0, gate_line("vss") + 0.145)
     via(x0 + 15.0, gate_line("vss"), 1, 2)
 
-    # b leaves along the bypass drain, t3 arrives from its track
+    # b out along the bypass drain, t3 in from its track
     a_net, b_net = STRINGS[name]
     if b_net in DISTRIBUTION_NETS:
         vwire(3, bypass_drain, distribution(b_net), channel("b"), 0.2)
@@ -415,7 +415,7 @@ VSS_RISER = BLOCK_X - 2.0
 MIM_TIE_X = CAP_SIDE / 2
 
 
-# fixed poly of every string: common-centroid row with two dummies at each end
+# fixed poly, common-centroid row with two dummies at each end
 
 def fixed_bars(name):
     units = string_units(name)
@@ -482,7 +482,7 @@ def draw_fixed():
                 via(x, track, 1, 2)
             hwire(2, x0, x1, track)
 
-        # both ends are tops: a to the left, t3 to the right
+        # ends, a to the left and t3 to the right
         track = top_track(index)
         (first, first_top), (last, last_top) = bars[0], bars[-1]
         for x, top in ((first, first_top), (last, last_top)):
@@ -512,7 +512,7 @@ def draw_ends(exits, drops):
         else:
             hwire(2, VSS_RISER - 3.0, first, track)
             label(2, a_net, VSS_RISER - 2.8, track)
-    # two ends of one net on neighbouring tracks share their landing
+    # landings of one net joined
     for net, tracks in landings.items():
         for level in (2, 3):
             metal(level, LEFT_TRUNK[net] - 0.145, min(tracks), LEFT_TRUNK[net] + 0.145, max(tracks))
