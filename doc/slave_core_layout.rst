@@ -187,3 +187,12 @@ fast_hot has the smallest margins on the schematic. With the extracted core
 code 14) they are 77.8° for OA1, 69.1° for OA2, and 58.7° and 55.6° for the
 common-mode loops, against 55° and 45°. The other corners of thd, noise and
 stability were not run on the extracted core.
+
+The whole circuit was calibrated once at tt with the extracted core
+(``signoff sim signoff/leewaytune.toml calibration --corner tt``, 33.3 CPU
+minutes). It ended at 200.49 kHz, a corner error of +0.245 %, with bank code
+20, trim 5 (the rule gives 7.9), ready at 283.5 µs and 412.6 µA after ready.
+At that point vtune is 0.651 V, rho 0.231 and the R1 overdrive 143 mV, and
+the fitted response has f0 = 197.91 kHz and Q = 0.7166. This calibration was
+not run on the schematic of the same tree, so the share of the bank code
+that the drawn strings take (about 1.5 LSB expected) is not measured.
