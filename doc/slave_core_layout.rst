@@ -12,7 +12,10 @@ fixed tracks.
 .. image:: slave_core_layout.png
 
 ``doc/slave_core_layout.png`` is drawn by ``layout/plot.py`` (``make
-layout-plot``). The cell is 300.3 um by 366.1 um (0.110 mm²).
+layout-plot``). The cell is 300.3 um by 366.1 um (0.110 mm²), which is 73 %
+of the 0.15 mm² that the architecture allows for the whole core. The dummy
+ring takes 30 of the 70 MIM units, and the 10.6 um channels between MIM rows
+are wider than the rules need, so the array can still shrink.
 
 Floorplan
 ---------
@@ -117,11 +120,15 @@ Verification
 alone (``make signoff-layout``). It runs the kit's KLayout DRC deck on one
 thread, Magic's extraction and netgen's match against
 ``cells/slave_core.spice``, and the ``core_strings`` bench on the extracted
-netlist (capacitance only). Its one row, ``string_scaling``, holds the
-resistance per unit of the ten strings at code 8 within 1 % of each other,
-largest less smallest over the mean. Q follows RQ over R, so this bounds the
-shift of Q by the drawing. Its planted fault (``layout_t0_short``) moves the
-t0 tap of every slice onto bar 6, which shorts t0 to t1, and LVS must fail.
+netlist. Only capacitance is extracted, so wire resistance is not in the
+netlist. The deck's antenna rules are not run, and its density rules are left
+out because the cell is not a finished tile (``density`` is not set).
+
+Its one row, ``string_scaling``, holds the resistance per unit of the ten
+strings at code 8 within 1 % of each other, largest less smallest over the
+mean. Q follows RQ over R, so this bounds the shift of Q by the drawing. Its
+planted fault (``layout_t0_short``) moves the t0 tap of every slice onto
+bar 6, which shorts t0 to t1, and LVS must fail.
 
 The results below come from ``signoff run signoff/slave_core.toml`` on this
 tree, which ended SIGNOFF PASS, and from ``signoff sim
@@ -131,7 +138,7 @@ schematic column.
 =============================  =============================================
 Check                          Result
 =============================  =============================================
-DRC, kit KLayout deck          0 errors (main, BEOL and extra tables)
+DRC, kit KLayout deck          0 errors (front end, back end, maximal deck)
 LVS                            match, 24 ports
 area                           109,940 um²
 wiring capacitance             2,690 fF in all, extracted
