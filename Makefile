@@ -36,3 +36,23 @@ clean:
 .PHONY: detection-sweep
 detection-sweep:
 	$(PYTHON) benches/detection_sweep.py
+
+# runs outside CI; each leaves its logs under build/runs and its results go to doc/
+CROSSINGS := slow_cold,fast_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+.PHONY: crossings tone-phase-run drift-run
+crossings:
+	-$(SIGNOFF) sim runs/crossings.toml startup stability thd noise master --corner $(CROSSINGS) -j 4 --out build/runs/crossings
+
+# whole circuit at tt, tone at 0, 18 and 36 degrees, then at 18 degrees started 2.6 us late
+tone-phase-run: cosim
+	-$(SIGNOFF) sim $(CONFIG) calibration --corner tt --at tone_deg=0,18,36 -j 3 --out build/runs/tone_phase
+	-$(SIGNOFF) sim $(CONFIG) calibration --corner tt --at tone_delay_us=2.6 --out build/runs/tone_late
+
+# calibrate at -40 and 125 degC, then hold each run's codes at the other temperature
+drift-run: cosim
+	$(PYTHON) runs/drift.py
+
+# thd one and two trim steps below the rule at every corner, towards the top of the rho band
+.PHONY: thd-band-top
+thd-band-top:
+	-$(SIGNOFF) sim $(CONFIG) thd --at trim_offset=1,2 -j 4 --out build/runs/thd_band_top

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-circuit calibration bench: leewaytune from en to ready, then the slave's AC at the final tune."""
 
+import os
 import resource
 import sys
 from pathlib import Path
@@ -17,7 +18,9 @@ EN_RISE = 2e-6
 CLOCK = 1e-6
 SETTLE_AFTER_READY = 20e-6
 READY_BUDGET = 300e-6
-TONE_PHASE_DEG = 18.0
+TONE_PHASE_DEG = float(os.environ.get("SIGNOFF_TONE_DEG", "18"))
+TONE_DELAY = float(os.environ.get("SIGNOFF_TONE_DELAY_US", "0")) * 1e-6
+HOLD_RUN = 100e-6
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
 MIM_10PF = "\n".join(f"xcp{index} cpa 0 cap_cmim w=25.77u l=25.77u" for index in range(10))
@@ -60,8 +63,8 @@ ren ens en 100
 vcmin cmin 0 {vdd / 4}
 rinp cmin inp 1k
 rinn cmin inn 1k
-vtonep tps 0 sin({vdd / 4} 0.1 200k 0 0 {TONE_PHASE_DEG})
-vtonen tns 0 sin({vdd / 4} -0.1 200k 0 0 {TONE_PHASE_DEG})
+vtonep tps 0 sin({vdd / 4} 0.1 200k {TONE_DELAY} 0 {TONE_PHASE_DEG})
+vtonen tns 0 sin({vdd / 4} -0.1 200k {TONE_DELAY} 0 {TONE_PHASE_DEG})
 rtonep tps tonep 1k
 rtonen tns tonen 1k
 
@@ -82,6 +85,68 @@ rusage totiter
 """
     run(folder, "transient", text)
     return columns(folder / "transient.txt", len(probes))
+
+
+def held(folder, header, netlist, vdd, code, trim):
+    """vtune that the master settles to with the bank and trim held, as after ready."""
+    shorts = [vdd if not (trim >> bit) & 1 else 0 for bit in range(4)]
+    bank = [vdd if (code >> bit) & 1 else 0 for bit in range(5)]
+    text = f"""* leewaytune master and slave with the codes held
+{includes(header, netlist, PARENTS)}
+.options method=gear reltol=2e-3 rshunt=1e12
+
+vsupply vdd 0 {vdd}
+iref 0 ibias 10u
+ven en 0 {vdd}
+venb enb 0 0
+xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux vdd 0 bias
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clks clk 100
+xclk clk p1 p1b p2 p2b ps vdd 0 nonoverlap
+
+* integrator reset, then the loop closed at the held codes
+vrst rst 0 pwl(0 {vdd} 5.5u {vdd} 5.502u 0)
+vrstb rstb 0 pwl(0 0 5.5u 0 5.502u {vdd})
+vlock lock 0 pwl(0 0 6.5u 0 6.502u {vdd})
+vbyp byp 0 0
+vsh0 sh0 0 {shorts[0]}
+vsh1 sh1 0 {shorts[1]}
+vsh2 sh2 0 {shorts[2]}
+vsh3 sh3 0 {shorts[3]}
+vb0 b0 0 {bank[0]}
+vb1 b1 0 {bank[1]}
+vb2 b2 0 {bank[2]}
+vb3 b3 0 {bank[3]}
+vb4 b4 0 {bank[4]}
+vhalf half 0 {vdd}
+vcref cref 0 0
+xmaster vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr
++ intout vdd 0 master
+
+* slave idle on its signal input, as the master's load
+vmux mux 0 0
+vmuxb muxb 0 {vdd}
+vcmin cmin 0 {vdd / 4}
+rinp cmin inp 1k
+rinn cmin inn 1k
+vtp tonep 0 {vdd / 4}
+vtn tonen 0 {vdd / 4}
+xslave inp inn tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm iboa1 iboa2 vdd 0 biquad
+coutp outp 0 2p
+coutn outn 0 2p
+
+.control
+tran 20n {HOLD_RUN} uic
+meas tran tune_early avg v(vtune) from={HOLD_RUN - 40 * CLOCK} to={HOLD_RUN - 20 * CLOCK}
+meas tran tune_late avg v(vtune) from={HOLD_RUN - 20 * CLOCK} to={HOLD_RUN}
+.endc
+.end
+"""
+    found = values(run(folder, "held", text))
+    if not all(name in found for name in ("tune_early", "tune_late")):
+        sys.exit("the held-code deck printed no vtune")
+    print(f"tune_settling_mv = {(found['tune_late'] - found['tune_early']) * 1e3:.3f}")
+    return found["tune_late"]
 
 
 def ac(folder, header, netlist, vdd, vtune, trim):
@@ -165,8 +230,27 @@ def bits(values, vdd):
     return code
 
 
+def held_main(folder, header, netlist, vdd):
+    code, trim = (int(float(os.environ[name])) for name in ("SIGNOFF_HOLD_CODE", "SIGNOFF_HOLD_TRIM"))
+    if not (0 <= code < 32 and 0 <= trim < 16):
+        sys.exit(f"held code {code} or trim {trim} is out of range")
+    print(f"code = {code}")
+    print(f"trim = {trim}")
+    tune = held(folder, header, netlist, vdd, code, trim)
+    print(f"vtune_v = {tune:.4f}")
+    frequency, gain = ac(folder, header, netlist, vdd, tune, trim)
+    corner = corner_hz(frequency, gain)
+    print(f"corner_khz = {corner / 1e3:.3f}")
+    print(f"corner_error_pct = {corner_error_pct(corner):.3f}")
+    return 0
+
+
 def main():
     folder, header, netlist, vdd = signoff_files()
+    if "SIGNOFF_HOLD_CODE" in os.environ:
+        return held_main(folder, header, netlist, vdd)
+    print(f"tone_deg = {TONE_PHASE_DEG:g}")
+    print(f"tone_delay_us = {TONE_DELAY * 1e6:g}")
 
     time, (vtune, ready, *pins, supply) = transient(folder, header, netlist, vdd)
     print(f"transient_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")

@@ -90,16 +90,25 @@ alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = -0.5
 set lo = 0.4
 set hi = "$vddv"
-let k = 0
 repeat 13
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
   alter vvt dc = $&mid
   ac dec 40 1k 2meg
   let hdb = db(v(outp) - v(outn))
+  let g0 = 1e9
+  let f3 = -1
   meas ac g0 find hdb at=1k
   let lim = g0 - 3.0103
   meas ac f3 when hdb=lim
+  if g0 > 1e8
+    echo "error: the tune search read no DC gain"
+    quit 1
+  end
+  if f3 < 0
+    echo "error: the tune search found no -3 dB point"
+    quit 1
+  end
   if f3 < 200k
     set lo = "$midv"
   else
@@ -109,6 +118,23 @@ end
 let vt = ($lo + $hi)/2
 alter vvt dc = $&vt
 print vt
+
+* A search whose range does not reach the corner ends at one end of it, so the corner is checked.
+ac dec 40 1k 2meg
+let hdb = db(v(outp) - v(outn))
+let g0 = 1e9
+let f3 = -1
+meas ac g0 find hdb at=1k
+let lim = g0 - 3.0103
+meas ac f3 when hdb=lim
+if g0 > 1e8
+  echo "error: the tuned slave has no DC gain reading"
+  quit 1
+end
+if abs(f3 - 200k) > 200
+  echo "error: the tune search ended away from 200 kHz"
+  quit 1
+end
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 

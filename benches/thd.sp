@@ -3,6 +3,7 @@
 .include ../cells/rmos.spice
 .include ../cells/biquad.spice
 .param vdd=1.2
+.param trim_offset=0
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -18,6 +19,9 @@ rsp insp sigp 1k
 rsn insn sign 1k
 rtp vcm tonep 1k
 rtn vcm tonen 1k
+
+* trim steps below the rule's, for the top of the rho band (make thd-band-top)
+vtoff toff 0 {trim_offset}
 
 * tune voltage and trim lines, set by the search below
 vvt vtune 0 0.7
@@ -62,13 +66,15 @@ set num_threads=1
 op
 let vddv = v(vdd)
 set vddv = "$&vddv"
+let toffv = v(toff)
+set toffv = "$&toffv"
 
 * trim by the logic's rule: nearest step to poly = 0.85 of the target at this corner
 ac lin 1 1k 1k
 let rp8 = 1/mag(i(vrp))
 let c10 = mag(i(vcp))/(2*pi*1k)
 let rtarget = 1/(2*pi*200k*c10)
-let code = floor((0.85*rtarget/rp8 - 0.72)/0.035 + 0.5)
+let code = floor((0.85*rtarget/rp8 - 0.72)/0.035 + 0.5) - $toffv
 if code > 15
   let code = 15
 end
@@ -95,16 +101,25 @@ alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = -0.5
 set lo = 0.4
 set hi = "$vddv"
-let k = 0
 repeat 13
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
   alter vvt dc = $&mid
   ac dec 40 1k 2meg
   let hdb = db(v(outp) - v(outn))
+  let g0 = 1e9
+  let f3 = -1
   meas ac g0 find hdb at=1k
   let lim = g0 - 3.0103
   meas ac f3 when hdb=lim
+  if g0 > 1e8
+    echo "error: the tune search read no DC gain"
+    quit 1
+  end
+  if f3 < 0
+    echo "error: the tune search found no -3 dB point"
+    quit 1
+  end
   if f3 < 200k
     set lo = "$midv"
   else
@@ -114,6 +129,23 @@ end
 let vt = ($lo + $hi)/2
 alter vvt dc = $&vt
 print vt
+
+* A search whose range does not reach the corner ends at one end of it, so the corner is checked.
+ac dec 40 1k 2meg
+let hdb = db(v(outp) - v(outn))
+let g0 = 1e9
+let f3 = -1
+meas ac g0 find hdb at=1k
+let lim = g0 - 3.0103
+meas ac f3 when hdb=lim
+if g0 > 1e8
+  echo "error: the tuned slave has no DC gain reading"
+  quit 1
+end
+if abs(f3 - 200k) > 200
+  echo "error: the tune search ended away from 200 kHz"
+  quit 1
+end
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
 

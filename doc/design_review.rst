@@ -210,9 +210,17 @@ been made is marked as open, and the matching item stands in
      - The slave's fitted Q is 0.736 to 0.743, and a right-half-plane zero
        near 5 MHz shortens the stopband.
      - moderate
-     - Open. A resistor in series with each integrating capacitor, and RQ
-       set for Q = 0.707 with the op-amps included.
-     - ``calibration`` is to print ``q_fit`` and ``f0_fit_khz``. Open.
+     - RQ is 4.79 units instead of 5, which takes out the op-amps' 3.6 to
+       4.4 % Q lift. The zero is the integrating capacitor feeding forward
+       round the output stage, so that stage runs at 45 uA instead of 30 uA
+       (about 580 uS). A series resistor on the capacitor was tried and made
+       the stopband worse (row 29).
+     - AC fit after the thd deck's tune search (hand runs, schematic): Q
+       0.7061 to 0.7124 and f0 198.6 to 200.3 kHz over the five corners, and
+       the stopband 0.9 to 2.6 dB above an ideal second order at 5 MHz
+       (was 1.9 to 5.0 dB). ``calibration`` prints ``q_fit`` and
+       ``f0_fit_khz``. Met on these runs, and open until the whole circuit
+       prints them at every corner.
    * - 25
      - A decision that cleared a bit left the bank at that code until the
        next step, up to 4 us, kicking the master by up to -10 %.
@@ -223,8 +231,13 @@ been made is marked as open, and the matching item stands in
      - A failed ``meas`` keeps its old value, and the vtune bisections of
        ``thd`` and ``noise`` read it unchecked.
      - moderate
-     - Open. Check every meas and stop on a failure.
-     - Open.
+     - Every meas of the tune search and of the loop-gain readings in
+       ``thd``, ``noise`` and ``stability`` starts from a value it can't
+       return and is checked, and the search checks that it ended at
+       200 kHz. A failure quits ngspice with an error.
+     - The fast_hot ``thd`` deck with its search range cut to 0.4 to 0.45 V
+       (hand run) stopped with "the tune search ended away from 200 kHz"
+       and exit code 1. Met.
    * - 27
      - The aux latch delay stays inside the coarse window, adding +1.85 % or
        losing 4.4 % depending on the edges.
@@ -243,8 +256,13 @@ been made is marked as open, and the matching item stands in
      - A series resistor of about 2.6 kOhm on the integrating capacitors
        would cost OA2 about 9 degrees at fast_hot.
      - serious
-     - Open. Size it on the stability bench.
-     - ``stability`` at every corner. Open.
+     - No series resistor. At tt, 0.8, 1.5 and 2.5 kOhm moved the stopband
+       at 10 MHz from 7.1 dB above an ideal second order to 8.6, 11.3 and
+       15.4 dB, and took OA2 at fast_hot from 59.0 to 56.7, 54.8 and 52.3
+       degrees. The larger output stage of row 24 moves the zero instead.
+     - ``stability`` at every corner with the row 24 fix (``signoff sim``,
+       schematic): OA2 70.9 degrees at fast_hot, 78.8 to 90.5 elsewhere.
+       Met.
    * - 30
      - The last fine decision could collide with done.
      - moderate
