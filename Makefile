@@ -68,5 +68,6 @@ layout-plot: layout
 signoff-layout: layout
 	$(SIGNOFF) run signoff/slave_core.toml
 
-all: layout
+# every run of the main configuration simulates the extracted core
+all calibration-tt crossings tone-phase-run drift-run thd-band-top: layout
 check: signoff-layout
