@@ -202,4 +202,6 @@ minutes). It ended at 200.49 kHz, a corner error of +0.245 %, with bank code
 At that point vtune is 0.651 V, rho 0.231 and the R1 overdrive 143 mV, and
 the fitted response has f0 = 197.91 kHz and Q = 0.7166. This calibration was
 not run on the schematic of the same tree, so the share of the bank code
-that the drawn strings take (about 1.5 LSB expected) is not measured.
+that the drawn strings take (about 1.5 LSB expected) is not measured. The run
+came before the bench gained its held-code mode for the drift run, which
+leaves the default run as it was.
