@@ -36,3 +36,13 @@ clean:
 .PHONY: detection-sweep
 detection-sweep:
 	$(PYTHON) benches/detection_sweep.py
+
+# detector hold gain and comparator preamp gain at the strobe's hold level, every corner
+.PHONY: detection-gains
+detection-gains:
+	$(PYTHON) benches/detection_gains.py
+
+# offset mismatch run at fast_hot, 30 fixed seeds, outside CI
+.PHONY: offset-fast-hot
+offset-fast-hot:
+	$(SIGNOFF) sim $(CONFIG) offset --corner fast_hot --samples 30 -j 2 --out build/offset_fast_hot

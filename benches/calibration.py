@@ -92,7 +92,7 @@ vsupply vdd 0 {vdd}
 iref 0 ibias 10u
 ven en 0 {vdd}
 venb enb 0 0
-xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux vdd 0 bias
+xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux pdlevel vdd 0 bias
 vtune vtune 0 {vtune}
 vsh0 sh0 0 {shorts[0]}
 vsh1 sh1 0 {shorts[1]}

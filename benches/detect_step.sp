@@ -33,16 +33,16 @@ xacqb acqb acq_source vdd 0 sg13g2_inv_1
 xclk clk clk_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {vdd}
-iref ib_ref 0 5u
-iout ib_out 0 5u
-icmp ib_cmp 0 5u
+* bias block for the mirrors and the shared reset level, unused outputs on vdd
+ibias 0 ibias 10u
+xbias ibias vdd_blocks 0 vdd_blocks vcm vref vtop vdd_blocks vdd_blocks vdd_blocks vdd_blocks vdd_blocks vdd_blocks ib_out ib_ref ib_cmp vdd_blocks level vdd_blocks 0 bias
 
-xref tap hold_ref rst rstb acq acqb ib_ref vdd_blocks 0 peak_detector
-xout outn_matched hold_out rst rstb acq acqb ib_out vdd_blocks 0 peak_detector
+xref tap hold_ref rst rstb acq acqb level ib_ref vdd_blocks 0 peak_detector
+xout outn_matched hold_out rst rstb acq acqb level ib_out vdd_blocks 0 peak_detector
 xcmp hold_ref hold_out clk decision ib_cmp vdd_blocks 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 
-* supply current of the three blocks alone
+* supply current of the detection blocks and the bias block
 vmeasure vdd vdd_blocks 0
 
 .control

@@ -33,12 +33,12 @@ xacqb acqb acq_source vdd 0 sg13g2_inv_1
 xclk clk clk_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {vdd}
-iref ib_ref 0 5u
-iout ib_out 0 5u
-icmp ib_cmp 0 5u
+* bias block for the mirrors and the shared reset level, unused outputs on vdd
+ibias 0 ibias 10u
+xbias ibias vdd 0 vdd vcm vref vtop vdd vdd vdd vdd vdd vdd ib_out ib_ref ib_cmp vdd level vdd 0 bias
 
-xref tap hold_ref rst rstb acq acqb ib_ref vdd 0 peak_detector
-xout outn_matched hold_out rst rstb acq acqb ib_out vdd 0 peak_detector
+xref tap hold_ref rst rstb acq acqb level ib_ref vdd 0 peak_detector
+xout outn_matched hold_out rst rstb acq acqb level ib_out vdd 0 peak_detector
 xcmp hold_ref hold_out clk decision ib_cmp vdd 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 

@@ -9,7 +9,7 @@ iref 0 ibias 10u
 vens ens 0 pwl(0 0 1u 0 1.002u {vdd})
 ren ens en 100
 xinv enb en vdd 0 sg13g2_inv_1
-xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux vdd 0 bias
+xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux pdlevel vdd 0 bias
 rload1 vdd ibint 20k
 rload2 vdd ibfol 20k
 rload3 vdd ibbt 20k

@@ -1,5 +1,5 @@
 * leewaytune bias, VCM ladder and master reference taps
-.subckt bias ibias en enb calon vcm vref vtop ib_oa1 ib_oa2 ib_int ib_fol ib_buft ib_bufr ib_pdo ib_pdr ib_cmp ib_aux vdd vss
+.subckt bias ibias en enb calon vcm vref vtop ib_oa1 ib_oa2 ib_int ib_fol ib_buft ib_bufr ib_pdo ib_pdr ib_cmp ib_aux pdlevel vdd vss
 
 * reference diode, 10 uA from the pin
 * gm/ID 13 at 10 uA for L=2u (1.2 uA/um), so two 4u units; the outputs are one unit each for 5 uA
@@ -28,6 +28,11 @@ xmc3 ib_cmp ibias scmp vss sg13_lv_nmos w=4u l=2u ng=1
 xsc3 scmp calon vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmc4 ib_aux ibias saux vss sg13_lv_nmos w=4u l=2u ng=1
 xsc4 saux calon vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmc5 ib_pdl ibias spdl vss sg13_lv_nmos w=4u l=2u ng=1
+xsc5 spdl calon vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* reset level and well of both peak detectors
+xpdlevel pdlevel ib_pdl vdd vss detector_level
 
 * mirror gate line runs to every block
 cwire_bias ibias vss 20f
@@ -47,3 +52,30 @@ xcvtop vtop vss cap_cmim w=40u l=40u
 xcvref vref vss cap_cmim w=40u l=40u
 xcvcm vcm vss cap_cmim w=40u l=40u
 .ends bias
+
+* Shared reset level of the peak detectors
+.subckt detector_level level ib vdd vss
+
+* bias mirror
+xmib ib ib vdd vdd sg13_lv_pmos w=5u l=2u
+* diode for the 5 uA sunk by the bias block
+xmtail tail ib vdd vdd sg13_lv_pmos w=5u l=2u
+* 5 uA, so the level stays stiff against the followers' gate-to-well current
+xmpull replica ib vdd vdd sg13_lv_pmos w=0.5u l=100u
+* 1/500 of the diode, 10 nA
+
+* replica follower
+* Gate at vss and well on its own source, as in the detectors, so the level sits
+* 56 to 93 mV above the held peak at every corner.
+xmrep vss vss replica replica sg13_lv_pmos w=60u l=10u
+creplica replica vss 50f
+
+* unity-gain buffer, 5T OTA
+xmp1 diode replica tail tail sg13_lv_pmos w=8u l=1u
+xmp2 level level tail tail sg13_lv_pmos w=8u l=1u
+* PMOS inputs for a level of 0.1 to 0.5 V
+xmn1 diode diode vss vss sg13_lv_nmos w=8u l=2u
+xmn2 level diode vss vss sg13_lv_nmos w=8u l=2u
+xclevel level vss cap_cmim w=36.3u l=36.3u
+* 2.0 pF, output pole of the buffer loop
+.ends detector_level

@@ -19,9 +19,9 @@ xm2 ap inn tail vdd sg13_lv_pmos w=60u l=5u
 * gm/ID 25 at 2.5 uA, WL = 300 um2 for 0.18 mV sigma(dVt)
 * The wells stay at vdd. With them on the tail, the gate-to-well capacitance
 * dragged both holds up with the tail at slow_cold, and the pair never turned on.
-xrlp ap vss vss rppd w=1u l=941u
-xrln an vss vss rppd w=1u l=941u
-* 240 kohm at 255 ohm/sq, output common mode 0.6 V, 0.05 % sigma over 940 um2
+xrlp ap vss vss rppd w=1u l=784u
+xrln an vss vss rppd w=1u l=784u
+* 200 kohm at 255 ohm/sq, drains near 0.5 V, 0.05 % sigma over 780 um2
 ctail tail vss 20f
 cap ap vss 10f
 can an vss 10f
@@ -52,6 +52,9 @@ xmr1 op clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr2 om clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr3 x1 clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr4 x2 clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmr5 common clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Every latch node is tied to vdd during reset. The common node had no DC path
+* there and floated below the inputs.
 * wiring on the latch nodes
 * Without it op and om rang from one time step to the next at the clk edge and
 * the transient stopped with a time step too small.

@@ -6,7 +6,7 @@
 
 * bias and references
 xinen enb en vdd vss sg13g2_inv_1
-xbias ibias en enb calon vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux vdd vss bias
+xbias ibias en enb calon vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux pdlevel vdd vss bias
 
 * clock phases
 xclk clk p1 p1b p2 p2b ps vdd vss nonoverlap
@@ -24,8 +24,8 @@ xslave inp inn tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm iboa1 ib
 * is above 0.7071 of the tone. outn reaches its detector through the divider's matched
 * resistance, so both detectors see the same source.
 xdiv tonen tonep tap outn outnm vss divider
-xpdout outnm holdout pdrst pdrstb pdacq pdacqb ibpdo vdd vss peak_detector
-xpdref tap holdref pdrst pdrstb pdacq pdacqb ibpdr vdd vss peak_detector
+xpdout outnm holdout pdrst pdrstb pdacq pdacqb pdlevel ibpdo vdd vss peak_detector
+xpdref tap holdref pdrst pdrstb pdacq pdacqb pdlevel ibpdr vdd vss peak_detector
 xcmp holdref holdout strobe cmpout ibcmp vdd vss comparator
 
 * aux comparator

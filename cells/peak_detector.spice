@@ -1,6 +1,6 @@
 * Negative-peak detector: AC-coupled PMOS follower onto a hold capacitor
 
-.subckt peak_detector in hold rst rstb acq acqb ib vdd vss
+.subckt peak_detector in hold rst rstb acq acqb level ib vdd vss
 
 * AC coupling to vss
 * The gate is biased at vss itself, so both detectors share an exact bias level
@@ -12,12 +12,12 @@ xrb gate vss vss rhigh w=0.5u l=358u
 cg gate vss 5f
 
 * follower
-xmf source gate drain vdd sg13_lv_pmos w=15u l=10u
+xmf source gate drain level sg13_lv_pmos w=15u l=10u
 * weak inversion below 10 nA, WL = 150 um2 for 0.25 mV sigma(dVt)
-* The well sits at vdd. A well on the hold buffer coupled each fall of the hold into
-* the gate through the gate-to-well capacitance, which moved the trip point with the
-* release phase. The source junction now leaks only while acquiring, since xa1 is
-* open during the freeze.
+* The well sits on the shared reset level, a quiet node a little above the hold. With
+* the well at vdd the source junction leaked 1.7 nA into the hold at fast_hot while
+* acquiring, and the reference, whose last peak comes 1.25 us earlier, read 1 to 3 %
+* low. A well on the hold buffer instead moved the trip point with the release phase.
 
 * end-of-acquisition switches
 * Outside the window the follower is cut from hold and its drain is opened, so it
@@ -38,22 +38,15 @@ xch hold vss cap_cmim w=36.3u l=36.3u
 chold hold vss 10f
 
 * T-switch reset
-* While reset, hold is pulled to a fixed level a little above its settled value,
-* from the replica below, and the buffer copies hold. While released the middle
-* node sits on the buffer, so xs2 sees only the buffer offset.
+* While reset, hold is pulled to the shared level, which sits a little above its settled
+* value, and the buffer copies hold. While released the middle node sits on the buffer,
+* so xs2 sees only the buffer offset.
 xs1 level rst middle vss sg13_lv_nmos w=0.5u l=1u
 xs2 middle rst hold vss sg13_lv_nmos w=0.5u l=1u
 * long L and small drains, 0.1 pA off at fast_hot with a few mV across
 xsm middle rstb buffer vss sg13_lv_nmos w=0.5u l=0.5u
 * No switch with its gate at vdd may touch hold. Gate tunnelling of a 0.5 um x 0.5 um
 * switch from hold to the buffer input put 0.45 nA into hold at fast_hot.
-
-* reset level
-xmrep level vss vss level sg13_lv_pmos w=4u l=10u
-* same L as the follower, 25 nA/um with its well on its source, so the level sits
-* 40 to 60 mV above the held peak of the follower, whose well is at vdd
-xmpull level ib vdd vdd sg13_lv_pmos w=0.5u l=10u
-* 1/50 of the diode, 0.1 uA
 
 * bias mirror
 xmib ib ib vdd vdd sg13_lv_pmos w=5u l=2u
@@ -69,6 +62,6 @@ xmn1 diode diode vss vss sg13_lv_nmos w=4u l=2u
 * weak-inversion mirror, so the output still works at the 0.08 V hold of fast_hot
 xmn2 buffer diode vss vss sg13_lv_nmos w=4u l=2u
 cbuf buffer vss 20f
-* dominant pole of the buffer loop, with the follower's well
+* dominant pole of the buffer loop
 
 .ends peak_detector
