@@ -9,19 +9,26 @@ window of exactly two tone periods, and then freezes it. The input is
 AC-coupled (4 pF of MIM, 1.16 Mohm of rhigh, tau about 5 us) onto the gate of a
 PMOS source follower whose gate rests at ``vss``. Both detectors therefore share
 an exact bias level, and only the followers' own mismatch reaches the
-comparator. The follower (W = 15 um, L = 10 um, well at ``vdd``) discharges a
-2 pF hold capacitor through the acquisition switch ``xa1`` and runs in weak
-inversion at the peaks.
+comparator. The follower (W = 15 um, L = 10 um) discharges a 2 pF hold
+capacitor through the acquisition switch ``xa1`` and runs in weak inversion at
+the peaks. Its well sits on the shared reset level, a static node a little
+above the hold, so its source junction sees almost no reverse bias.
 
 Outside the window the follower is cut off completely. ``xa1`` opens between
 its source and the hold, ``xa3`` opens its drain, and ``xa2`` ties its source to
 the hold buffer, a unity-gain 5T OTA that copies the hold. The follower then
 carries no current whatever its input does, so the buffer's load does not move
 with the input's phase, and the only switches on the hold see the buffer offset
-across them. During reset the hold is pulled to a fixed level from a replica
-follower through the T switch ``xs1``, ``xs2``, whose middle node sits on the
-buffer while the detector is released. The level sits 40 to 60 mV above the
-held peak, so every acquisition starts with a short fall.
+across them. During reset the hold is pulled to the shared level through the
+T switch ``xs1``, ``xs2``, whose middle node sits on the buffer while the
+detector is released.
+
+The level comes from one ``detector_level`` cell inside ``bias``, so both
+detectors start from exactly the same voltage and their followers share one
+well potential. A replica follower (W = 60 um, L = 10 um, gate at ``vss``, well
+on its source) carries 10 nA, and a 5T OTA with a 5 uA tail and 2 pF on its
+output copies it onto the ``level`` line. The level sits 56 to 93 mV above the
+held peak over the corners, so every acquisition starts with a short fall.
 
 The logic drives the detectors and the comparator in this order, every line
 through a standard-cell buffer:
@@ -43,19 +50,20 @@ read        0      0      0      ``out`` is read 0.5 to 1.0 us after the rising
 
 ``peak_detector`` ports:
 
-========  =========  ==========================================================
-Port      Direction  Function
-========  =========  ==========================================================
-``in``    input      signal, AC-coupled inside
-``hold``  output     held negative peak, to the comparator
-``rst``   input      high while the hold is reset
-``rstb``  input      complement of ``rst``
-``acq``   input      high only while the detector acquires
-``acqb``  input      complement of ``acq``
-``ib``    input      5 uA sunk by ``bias``
-``vdd``   supply
-``vss``   supply
-========  =========  ==========================================================
+=========  =========  ==========================================================
+Port       Direction  Function
+=========  =========  ==========================================================
+``in``     input      signal, AC-coupled inside
+``hold``   output     held negative peak, to the comparator
+``rst``    input      high while the hold is reset
+``rstb``   input      complement of ``rst``
+``acq``    input      high only while the detector acquires
+``acqb``   input      complement of ``acq``
+``level``  input      shared reset level and follower well, from ``bias``
+``ib``     input      5 uA sunk by ``bias``
+``vdd``    supply
+``vss``    supply
+=========  =========  ==========================================================
 
 Because the detectors hold negative peaks, the top level connects them as
 follows, which keeps the timing of a positive-peak scheme:
@@ -81,50 +89,66 @@ resistor draws a real current, so the divider also places five of the same
 units between ``outn`` and the output detector. Both detectors then lose the
 same fraction of their input at every corner.
 
-The comparator is a PMOS preamp (W = 60 um, L = 5 um per side, 240 kohm rppd
+The comparator is a PMOS preamp (W = 60 um, L = 5 um per side, 200 kohm rppd
 loads), a StrongARM latch and a NOR set-reset latch behind one inverter on each
 latch node. The preamp is switched off while ``clk`` is low and its tail is held
 at ``vss``. The latch is clocked by ``clk`` delayed by an RC of about 200 ns, so
-the preamp outputs have settled before it fires. Turning the preamp on lifts
-both holds by about 45 mV, which is harmless now that both holds are frozen.
+the preamp outputs have settled before it fires, and every latch node, the
+common source node included, is tied to ``vdd`` during reset. Turning the
+preamp on lifts both holds by about 45 mV, which is harmless because both holds
+are frozen. The aux comparator is the same cell.
 
 Block currents
 --------------
 
-=================  =====================================  ==============
-Block              From ``ib`` (5 uA sunk by ``bias``)     Total at tt
-=================  =====================================  ==============
-``peak_detector``  5 uA diode, 1 uA buffer, 0.1 uA level  6.1 uA
-``comparator``     5 uA diode, 5 uA preamp                10 uA
-``divider``        none                                   tone only
-``cmp_mux``        none                                   none
-=================  =====================================  ==============
+==================  ======================================  ==============
+Block               From ``ib`` (5 uA sunk by ``bias``)     Total at tt
+==================  ======================================  ==============
+``peak_detector``   5 uA diode, 1 uA buffer                 6 uA
+``detector_level``  5 uA diode, 5 uA buffer, 10 nA level    10 uA
+``comparator``      5 uA diode, 5 uA preamp                 10 uA
+``divider``         none                                    tone only
+``cmp_mux``         none                                    none
+==================  ======================================  ==============
 
 Results
 -------
 
-All figures are schematic, at nominal devices unless named. The offset figures
-come from ``signoff sim signoff/leewaytune.toml offset --corner tt --samples
-30``, in which sample 23 stopped with 'timestep too small'. The trip error over
-the release phase is in the table of Detection sweep (``make detection-sweep``).
+All figures are schematic. The offset comes from ``signoff sim
+signoff/leewaytune.toml offset --corner tt --samples 30``, made before the
+preamp loads went from 240 to 200 kohm, and all 30 samples ran to their end.
+The gains come from ``make detection-gains`` and the trip error from
+``benches/detection_sweep.py`` (Detection sweep), both at nominal devices with
+the present cells.
 
 =====================================================  =======================
 Figure                                                 Value
 =====================================================  =======================
-Trip error, releases 1.25 to 2.5 us, tt                -0.47 to +0.09 %
-Trip error, releases 1.25 to 2.5 us, slow_cold         -0.84 to -0.41 %
-Trip error, releases 1.25 to 2.5 us, fast_hot          -3.66 to -1.28 %
-Decision after the ``clk`` edge, tt                    126 ns
-Decision after the ``clk`` edge, slow_cold             232 ns
-Decision after the ``clk`` edge, fast_hot              71 ns
-Hold during the strobe (tt, slow_cold, fast_hot)       0.40, 0.45, 0.30 V
-Reset level above the held peak (same corners)         51, 57, 42 mV
-Comparator threshold shift with the last decision      under 6 uV
-Frozen hold leakage at fast_hot, hold at 0.25 V        5 pA (operating point)
-Frozen hold drift at fast_hot, 0.4 us after freezing   -62 pA equivalent
-``offset`` bench, sigma of 29 mismatch samples         1.49 mV (unmet)
-``offset`` bench, mean of the same samples             -0.07 mV
+``offset`` bench, sigma of 30 mismatch samples, tt     1.72 mV (unmet)
+``offset`` bench, mean of the same samples             +0.30 mV
 =====================================================  =======================
+
+The gains at each corner follow (``make detection-gains``). The hold gain is
+the change of the output detector's frozen hold over the change of the output
+amplitude, for 1 % of amplitude at the trip point. The level is the reset
+level above that hold just before the strobe. The preamp gain is taken at DC
+with both inputs at the hold level during the strobe (averaged 130 to 150 ns
+after the rising edge of ``clk``), with the tail and drain voltages there.
+
+==========  =========  ===========  ===========  ===========  ======  ======
+Corner      Hold gain  Level above  Hold during  Preamp gain  Tail    Drains
+                       hold (mV)    strobe (mV)               (mV)    (mV)
+==========  =========  ===========  ===========  ===========  ======  ======
+tt          0.44       79           286          9.5          884     575
+slow_cold   0.54       90           374          11.0         991     518
+slow_hot    0.30       56           227          7.7          809     614
+fast_cold   0.51       93           297          10.4         892     555
+fast_hot    0.27       61           148          4.4          708     571
+==========  =========  ===========  ===========  ===========  ======  ======
+
+The ``offset`` bench's own step was checked on sample 1 of the run above,
+rerun with the 5 ns step and tolerance halved to 2.5 ns: 2.897 mV became
+2.912 mV, a move of 0.016 mV.
 
 Design notes
 ------------
@@ -206,10 +230,8 @@ Gate tunnelling into the hold
 Well on the hold buffer
     With the follower's well on the hold buffer, each fall of the hold coupled
     into the gate through the gate-to-well capacitance and the trip point moved
-    with the release phase by about 1 % of amplitude at tt. The well is now at
-    ``vdd``. Its source junction leaks about 1.7 nA at fast_hot, but only into
-    the follower's source while it acquires, since ``xa1`` isolates the hold
-    during the freeze.
+    with the release phase by about 1 % of amplitude at tt. The well then
+    went to ``vdd``, and later to the static shared level (below).
 
 Preamp wells on the tail
     We tried the preamp wells on the tail to remove the body effect at low
@@ -222,39 +244,110 @@ Time step
     against a 5 ns run. Every bench now runs at 5 ns, and a 2.5 ns run moved
     the held difference by 0.01 mV.
 
+Source junction leakage at fast_hot
+    With the follower's well at ``vdd`` its source junction leaked 1.7 nA
+    into the hold while acquiring at fast_hot (operating point of the
+    follower alone, source at 0.25 V). Each hold crept up after its last peak, and the reference, whose
+    last peak comes 1.25 us before the output's, read 1.3 to 3.7 % low. The
+    leakage falls with the reverse bias, to 0.13 nA with the well 50 mV above
+    the source, so the wells now sit on the shared level. A well on the hold
+    buffer had moved the trip point with the release phase, and the shared
+    level is static. The level ripples by about 1 mV at the tone frequency
+    from the gates' coupling to the wells.
+
+Separate reset levels
+    Each detector had its own replica and pull-up for its reset level, several
+    millivolts apart, and a hold keeps part of its start. One replica and one
+    buffer in ``detector_level`` now drive both.
+
+Preamp loads with current sinks
+    To keep the preamp pair saturated at low holds we tried 400 kohm loads in
+    parallel with 1.5 uA NMOS sinks and a StrongARM with PMOS inputs, which
+    put the drains near 0.3 V. The DC gain was flat from 0.1 to 0.4 V (14.9 at
+    tt, 10.0 at fast_hot), but with rppd loads the outputs settled in 85 ns
+    and the latch fired on a third of their swing. The comparator alone
+    (tt, DC inputs at 0.28 V, seeds 1 to 6) then showed an offset of 1.0 to
+    1.8 mV against 0.05 to 0.41 mV for the present cell, and the ``offset``
+    bench gave 6.0 and -2.4 mV for its first two seeds. With rhigh loads the
+    comparator alone still read 1.0 to 1.8 mV (``offset`` bench 8.0 and
+    -5.8 mV), and 0.1 to 0.7 mV with a latch delay three times longer, which
+    would also delay the aux decisions. The cell was put back to its
+    resistive loads.
+
+Preamp drains at the hot corners
+    With the wells on the level the holds sit lower, 0.15 V during the strobe
+    at fast_hot and 0.23 V at slow_hot. With 240 kohm loads the drains sat at
+    0.68 to 0.74 V there, within 56 mV of the tail at fast_hot, and the
+    preamp gain at the hold level fell to 0.65 at fast_hot and 1.8 at
+    slow_hot (``make detection-gains`` with 240 kohm). 200 kohm brings it
+    back to 4.4 and 7.7, at the cost of about a sixth of the gain at the cold
+    corners.
+
+Latch common node
+    The StrongARM's ``common`` node had no DC path while the latch was reset.
+    Sample 23 of the offset run stopped with 'timestep too small' 155 ns
+    after ``clk`` fell, where the delayed clock resets the latch. The common
+    node now has its own reset switch to ``vdd``, like the other latch nodes.
+    With this and the shared level, all 30 samples ran to their end and sample
+    23 read 1.24 mV. The two changes were not run apart.
+
+Offset attempts
+---------------
+
+Each attempt is the ``offset`` bench at tt over the 30 fixed seeds, schematic.
+
+==========================================================  =================
+Build                                                       Sigma, mean
+==========================================================  =================
+First detectors, live holds at the strobe                   1.59 mV
+Frozen holds, one replica per detector, 29 of 30 samples    1.49 mV, -0.07 mV
+Shared reset level, wells on the level, latch common node   1.72 mV, +0.30 mV
+reset, 240 kohm preamp loads, all 30 samples
+==========================================================  =================
+
+The present cells differ from the last build only in the preamp loads
+(200 kohm), which have no mismatch run yet. The sink-loaded preamp with a
+PMOS latch was stopped after its first two
+samples (6.0 and -2.4 mV, then 8.0 and -5.8 mV with rhigh loads), see Preamp
+loads with current sinks.
+
 Open items
 ----------
 
-- fast_hot reads -1.3 to -3.7 % over the finder's window. The follower's
-  source junction, now facing a well at ``vdd``, leaks about 1.7 nA into the
-  hold while it acquires, so each hold creeps up after its last peak, and the
-  reference, whose last peak comes 1.25 us before the output's, reads low. A
-  narrower follower (W = 7.5 um, L = 20 um) halved it in a short run, but its
-  holds no longer settled in two periods from a level 0.1 V up. A well on a
-  quiet node near the hold, or a hold that is frozen a fixed time after each
-  detector's own last peak, are the next things to try.
-- Over a whole period the trip point still spans 3.2 % at tt and 4.7 % at
-  slow_cold (0.6 % and 0.4 % within the finder's window). The larger the
-  hold's fall from the reset level, the wider the spread. A replica a tenth as
-  wide, which starts the hold about 80 mV higher, spread it several times
-  wider, and a level close to the held peak removed it but halved the hold's
-  gain to the input.
-- 3 of the 60 sweep runs stopped with 'timestep too small', each naming a node
-  of the divider chain (``tonep``, ``xdivider.a2``, ``xdivider.c3``). Two
-  stopped at the latch decision (125 ns after ``clk`` at tt, 214 ns at
-  slow_cold) and one 155 ns after ``clk`` fell. A 4.9 ns step ran them to the
-  end. The stiff element is not yet found, so a whole-circuit run can still
-  stop.
-- At slow_cold the hold sits at 0.45 V during the strobe, and the preamp's
-  tail comes within 40 mV of ``vdd``, so the tail carries about 3.3 uA
-  instead of 5 uA. The holds rose about 0.1 V when the follower's well moved
-  to ``vdd``.
-- The offset sigma rose to 1.49 mV against a budget of 0.9 mV. The reset level
-  now sits only 40 to 60 mV above the held peak, so the hold keeps about a
-  quarter of its start, and each detector has its own replica and pull-up.
-  Both reset levels from one shared replica would make that start common; a
-  higher level cuts its weight but widens the spread over the release phase.
-- Sample 23 of the offset run stopped 155 ns after ``clk`` fell, where the
-  delayed clock resets the latch. The StrongARM's ``common`` node has no DC
-  path while the latch is reset, which is the next suspect.
-- The preamp gain is about 9 at tt and slow_cold, below the goal of 10.
+- The offset sigma is 1.72 mV against 0.9 mV (design 0.75 mV). The hold's
+  gain to the output amplitude is only 0.44 at tt (0.27 to 0.54 over the
+  corners), so every millivolt between the holds counts as more than two
+  millivolts of amplitude. A weak-inversion follower that has acquired two
+  periods from a start 56 to 93 mV above its peak does not settle, and a
+  replica current five times higher, which starts the hold about 40 mV
+  higher, changed the gain by less than 0.02 at tt. Raising this gain
+  is the main lever on the offset. The comparator is the other. In sample 1
+  (2.90 mV), rerun once at the nominal amplitude, the holds differed by only
+  -0.03 mV before the strobe and by +0.02 mV after the preamp's kick, so the
+  2.9 mV is the comparator's, about 1.2 mV at its inputs. The preamp output
+  itself was 1.9 mV off (0.2 mV at the inputs), and the rest is the latch,
+  whose cross-coupled devices at L = 0.13 um have 6 to 8 mV sigma(dVt) each.
+  Longer cross-coupled devices and a higher preamp gain are the next step.
+- Row 28 is not met. The preamp keeps resistive loads, and its gain at the
+  strobe's hold level (Results) is below 10 at the hot corners, 4.4 at
+  fast_hot. The sink-loaded variant reached the gain at every corner but
+  raised the offset, so the next try is a load that keeps the drains near
+  0.3 V without adding a current source per side, with a latch fast enough
+  for the aux timing.
+- Over the finder's releases fast_hot reads -0.81 to -1.44 % and slow_cold
+  -0.81 to -1.06 % (Detection sweep), against ±0.5 %. The leakage into the
+  hold while acquiring fell from 1.7 nA to about 0.1 nA, which is still above
+  the 20 pA of the plan, and the frozen hold sits below 0.1 V at fast_hot,
+  where the follower's drain-source voltage (the hold itself) is below four
+  thermal voltages, so its gain to the input falls to 0.27.
+- The shared level ripples by about 1 mV peak to peak at the tone frequency
+  through the followers' gate-to-well capacitance. Both followers see the
+  same ripple, but at the times of different peaks.
+- A run at fast_hot over the 30 seeds (``make offset-fast-hot``) has not been
+  made yet, so rows 28 and 31 have no mismatch figure at fast_hot.
+- Only the releases the finder chooses were swept at the corners. The whole
+  tone period and slow_hot and fast_cold are not swept with these cells. None
+  of the 12 sweep runs and none of the 30 offset samples stopped on the time
+  step.
+- While ``calon`` is low the level buffer has no current and the ``level``
+  line, which carries both followers' wells, floats with the detectors off.
