@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.spicerun import includes, run, signoff_files, values  # noqa: E402
+from benches.trimrule import nearest, shorts, trim_rule  # noqa: E402
 
 PARENTS = ["rmos", "master"]
 
@@ -26,7 +27,11 @@ LOOP = """xlbr vref lref lref ib3 vdd 0 opamp_int
 xloa lref lvg loa ib1 vdd 0 opamp_int
 vbreak lout loa dc 0 ac 1
 xlcint lvg lout cap_cmim w=36.45u l=36.45u
-xlrep lref lvg ltune vdd vdd vdd 0 0 0 rmos units=28
+vlsh0 lsh0 0 {sh0}
+vlsh1 lsh1 0 {sh1}
+vlsh2 lsh2 0 {sh2}
+vlsh3 lsh3 0 {sh3}
+xlrep lref lvg ltune lsh0 lsh1 lsh2 lsh3 0 0 rmos units=28
 vltune ltune 0 0.75
 xlbank lref lvg 0 0 0 0 vdd 0 0 0 cap_bank
 xlhold lout 0 cap_cmim w=18.2u l=18.2u
@@ -39,41 +44,102 @@ rload7 vdd ibbt 20k
 rload8 vdd ibbr 20k
 """
 
-# Lock at code 16 and trim 8, then 8 LSB (5 %) more bank at 40.5 us.
+# Lock at code 16, then 8 LSB (5 %) more bank at 60.5 us.
 STEP = """vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clks clk 100
 xclk clk p1 p1b p2 p2b ps vdd 0 nonoverlap
 vrst rst 0 pwl(0 {vdd} 5.5u {vdd} 5.502u 0)
 vrstb rstb 0 pwl(0 0 5.5u 0 5.502u {vdd})
 vlock lock 0 pwl(0 0 6.5u 0 6.502u {vdd})
-vsh3 sh3 0 0
-vsh2 sh2 0 {vdd}
-vsh1 sh1 0 {vdd}
-vsh0 sh0 0 {vdd}
+vsh3 sh3 0 {sh3}
+vsh2 sh2 0 {sh2}
+vsh1 sh1 0 {sh1}
+vsh0 sh0 0 {sh0}
 vbyp byp 0 0
 vb4 b4 0 {vdd}
-vb3 b3 0 pwl(0 0 40.5u 0 40.502u {vdd})
+vb3 b3 0 pwl(0 0 60.5u 0 60.502u {vdd})
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
 vhalf half 0 0
 vcref cref 0 0
-xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr intout vdd 0 master
+xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold vdd 0 master
 cgates vtune 0 10p
 rload4 vdd ib1 20k
+* The step stopped at fast_cold with a time step too small at the bias line, as the whole circuit
+* did; the calibration bench's 1 TOhm shunt lets it through.
+.options rshunt=1e12
 rload5 vdd ib2 20k
 rload6 vdd ib3 20k
 """
 
 
+def step(folder, name, head, vdd, trim):
+    """Rise of the hold and its overshoot in percent after the code step, at one trim."""
+    levels = dict(zip(("sh0", "sh1", "sh2", "sh3"), shorts(trim, vdd)))
+    found = values(run(folder, name, f"""* master bank-code step at trim {trim}
+{head}
+{BIAS.format(vdd=vdd)}
+{STEP.format(vdd=vdd, **levels)}
+.control
+tran 10n 140u uic
+meas tran before avg v(hold) from=55u to=60u
+meas tran after avg v(hold) from=135u to=140u
+meas tran peak max v(hold) from=60.5u to=140u
+meas tran vtune_after avg v(vtune) from=135u to=140u
+.endc
+.end
+"""))
+    if not all(key in found for key in ("before", "after", "peak", "vtune_after")):
+        sys.exit(f"the {name} deck printed no hold levels")
+    rise = found["after"] - found["before"]
+    if rise <= 1e-3:
+        sys.exit(f"the code step moved the hold by {rise * 1e3:.2f} mV only, too little to judge an overshoot")
+    print(f"{name}_vtune_v = {found['vtune_after']:.4f}")
+    print(f"{name}_rho = {rho(folder, name + '_rho', head, vdd, trim, found['vtune_after']):.3f}")
+    return rise, 100 * (found["peak"] - found["after"]) / rise
+
+
+def rho(folder, name, head, vdd, trim, vtune):
+    """NMOS share of the replica at a trim and tune voltage, across the master's 100 mV."""
+    found = values(run(folder, name, f"""* replica share at trim {trim}
+{head}
+vsupply vdd 0 {vdd}
+vtune vtune 0 {vtune}
+vsh0 sh0 0 {shorts(trim, vdd)[0]}
+vsh1 sh1 0 {shorts(trim, vdd)[1]}
+vsh2 sh2 0 {shorts(trim, vdd)[2]}
+vsh3 sh3 0 {shorts(trim, vdd)[3]}
+vwa wa 0 {vdd / 4 + 0.1}
+vwb wb 0 {vdd / 4}
+xwhole wa wb vtune sh0 sh1 sh2 sh3 0 0 rmos units=28
+vpa pa 0 {vdd / 4 + 0.1}
+vpb pb 0 {vdd / 4}
+xpoly pa pb vtune sh0 sh1 sh2 sh3 vdd 0 rmos units=28
+.control
+op
+let rho = 1 - i(vwb)/i(vpb)
+echo "rho = $&rho"
+.endc
+.end
+"""))
+    if "rho" not in found:
+        sys.exit(f"the {name} deck printed no rho")
+    return found["rho"]
+
+
 def main():
     folder, header, netlist, vdd = signoff_files()
     head = includes(header, netlist, PARENTS)
+    rule = trim_rule(folder, head, vdd)
+    trim = nearest(rule)
+    print(f"trim_rule = {rule:.3f}")
+    levels = dict(zip(("sh0", "sh1", "sh2", "sh3"), shorts(trim, vdd)))
 
     loop = run(folder, "loop", f"""* master integrator loop in the transfer phase
 {head}
 {BIAS.format(vdd=vdd)}
-{LOOP}
+{LOOP.format(**levels)}
 .control
 ac dec 50 1k 1g
 let loop = -v(loa)/v(lout)
@@ -93,28 +159,17 @@ print pm_deg
     print(f"pm_deg = {found['pm_deg']:.2f}")
 
     # The hold node moves once a clock, so its step carries none of vtune's ripple.
-    step = run(folder, "step", f"""* master bank-code step
-{head}
-{BIAS.format(vdd=vdd)}
-{STEP.format(vdd=vdd)}
-.control
-tran 10n 80u uic
-meas tran before avg v(xm.hold) from=35u to=40u
-meas tran after avg v(xm.hold) from=75u to=80u
-meas tran peak max v(xm.hold) from=40.5u to=80u
-meas tran vtune_after avg v(vtune) from=75u to=80u
-.endc
-.end
-""")
-    found = values(step)
-    if not all(name in found for name in ("before", "after", "peak")):
-        sys.exit("the step deck printed no hold levels")
-    rise = found["after"] - found["before"]
-    if rise <= 1e-3:
-        sys.exit(f"the code step moved the hold by {rise * 1e3:.2f} mV only, too little to judge an overshoot")
+    print(f"trim = {trim}")
+    rise, overshoot = step(folder, "step", head, vdd, trim)
     print(f"step_mv = {rise * 1e3:.2f}")
-    print(f"vtune_v = {found['vtune_after']:.4f}")
-    print(f"overshoot_pct = {100 * (found['peak'] - found['after']) / rise:.2f}")
+    print(f"overshoot_pct = {overshoot:.2f}")
+
+    # The top of the rho band is one trim step below the rule's, where the NMOS carry more.
+    band = max(0, trim - 1)
+    print(f"band_trim = {band}")
+    rise, overshoot = step(folder, "step_band", head, vdd, band)
+    print(f"band_step_mv = {rise * 1e3:.2f}")
+    print(f"band_overshoot_pct = {overshoot:.2f}")
     return 0
 
 

@@ -1,5 +1,5 @@
 * leewaytune master: replica string against a switched-capacitor resistor
-.subckt master vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr intout vdd vss
+.subckt master vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr hold vdd vss
 
 * reference buffers
 * The bank takes 0.3 pC from vtop at every p1. From the ladder's 22 kOhm that dip averages 7 mV, which
@@ -31,6 +31,16 @@ xrn intout rst vg vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrp intout rstb vg vdd sg13_lv_pmos w=2u l=0.13u ng=1
 cwvg vg vss 10f
 
+* coarse integrating capacitor
+* The op-amp needs about 2 mV at vg to keep the output ramping with the replica's current, and
+* the packet takes that error along when p1 opens, 2.3 % at 2 pF. The coarse search therefore
+* integrates on 8 pF. In lock the extra capacitor is shorted at vg and the loop gain is unchanged.
+xcx vg cx cap_cmim w=63.2u l=63.2u  $ 6 pF
+xcxo cx byp intout vss sg13_lv_nmos w=2u l=0.13u ng=1  $ 1.5 kOhm, 9 ns with 6 pF
+xcxs cx bypb vg vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcxi bypb byp vdd vss sg13g2_inv_1
+cwcx cx vss 10f
+
 * sample and hold
 * The integrator carries a 0.17 V sawtooth, so it is sampled once a clock in the gap after the
 * transfer, and the hold node never sees the ramp.
@@ -44,15 +54,22 @@ xch hold vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF
 
 * tune buffer
 * A unity follower keeps the 13 pF of gates off the hold node, so the integrator runs at the vtune
-* level (0.6 to 0.95 V) with its 0.17 V sawtooth below. Its offset is inside the loop. With the
-* load it is the low-pass (0.35 us) that smooths the steps of the hold.
+* level (0.6 to 0.95 V) with its 0.17 V sawtooth below. Its offset is inside the loop.
 xfd ibf ibf vdd vdd sg13_lv_pmos w=15u l=1u ng=3  $ 5 uA diode, 0.33 uA/um
 xfm ntl ibf vdd vdd sg13_lv_pmos w=30u l=1u ng=6  $ 10 uA, so vtune slews 0.8 V/us
 xfn ntl ntl vss vss sg13_lv_nmos w=6u l=2u ng=2  $ gm/ID 12 at 10 uA
 xft tail ntl vss vss sg13_lv_nmos w=6u l=2u ng=2
 xf1 fo1 hold tail vss sg13_lv_nmos w=4u l=1u ng=1  $ gm/ID 15 at 5 uA, input from 0.6 V up
-xf2 vtune vtune tail vss sg13_lv_nmos w=4u l=1u ng=1
+xf2 vfol vfol tail vss sg13_lv_nmos w=4u l=1u ng=1
 xf3 fo1 fo1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1
-xf4 vtune fo1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1  $ output reaches vdd - 0.1 V
+xf4 vfol fo1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1  $ output reaches vdd - 0.1 V
+
+* tune low-pass
+* The replica's gate charge goes into vg, so every step of vtune moves the integrator back by about
+* as much in the same clock (up to 0.95 of it at fast_cold), and the loop rang at half the clock
+* rate for tens of cycles. Behind 200 kOhm the gates take several clocks to follow the hold, and
+* that mode dies out.
+xrv vfol vtune vss rppd w=0.5u l=392u  $ 200 kOhm, 2.6 us with 13 pF
 xcv vtune vss cap_cmim w=45u l=45u  $ 3 pF beside about 10 pF of triode gates
+cwfol vfol vss 10f
 .ends master

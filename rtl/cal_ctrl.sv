@@ -40,6 +40,7 @@ module cal_ctrl #(
   // a cycle is its count modulo 5 throughout.
   localparam int COARSE_START = 10;
   localparam int COARSE_STEP = 10;
+  localparam int COARSE_PACKETS = 8;
   localparam int LOCK_START = 50;
   localparam int TONE_START = 60;
   localparam int FINE_START = 80;
@@ -230,6 +231,8 @@ module cal_ctrl #(
     end
 
   // Level outputs
+  logic reset_rise, coarse_reset, coarse_release;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       half <= 1'b0;
@@ -238,7 +241,7 @@ module cal_ctrl #(
       ready <= 1'b0;
       mux <= 1'b1;
       cal_on <= 1'b1;
-      int_rst <= 1'b1;
+      reset_rise <= 1'b1;
       lock <= 1'b0;
       aux_sel <= 1'b0;
     end else begin
@@ -248,10 +251,26 @@ module cal_ctrl #(
       ready <= done;
       mux <= !done && !(no_tone && cycle_next >= FINE_START);
       cal_on <= !done && !(no_tone && cycle_next >= FINE_START);
-      int_rst <= cycle_next < COARSE_START || (coarse && coarse_tick == 0) || cycle_next == LOCK_START;
-      lock <= cycle_next > LOCK_START;
+      reset_rise <= cycle_next < COARSE_START || (coarse && coarse_tick == 0) || cycle_next == LOCK_START;
+      lock <= cycle_next > LOCK_START || (coarse && coarse_tick > 0 && coarse_tick <= COARSE_PACKETS);
       aux_sel <= cycle_next >= LOCK_START;
     end
+
+  // Integrator reset
+  // A coarse decision integrates from the falling edge of its first cycle to
+  // the falling edge COARSE_PACKETS cycles later, where the master's hold
+  // takes its last sample, so the replica runs for exactly as long as the
+  // packets that come in between. The release is taken from a falling-edge
+  // copy, and the AND changes one input at a time.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) coarse_reset <= 1'b0;
+    else        coarse_reset <= coarse && coarse_tick == 0;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) coarse_release <= 1'b0;
+    else        coarse_release <= coarse_reset;
+
+  assign int_rst = reset_rise & !coarse_release;
 
   // Peak detectors and main strobe
   // Each signal is made on the rising edge, and for an odd release_half it is

@@ -9,6 +9,11 @@ module tb_cal_ctrl;
   localparam real TRIM_STEP_PCT = 3.5;
   localparam real BANK_LSB_PCT = 0.64;
   localparam int COARSE_CODE = 13;
+
+  // The coarse decision sits half a trim step above the poly target. The bank
+  // at COARSE_CODE with half set gives 1.6 % of it and the reference bit is
+  // sized for the rest.
+  localparam real COARSE_OFFSET_PCT = TRIM_STEP_PCT / 2.0;
   localparam int READY_CYCLE = 282;
   localparam int LAST_CYCLE = 300;
   localparam int LAST_HALF = 2 * LAST_CYCLE + 1;
@@ -159,7 +164,7 @@ module tb_cal_ctrl;
       check(byp && cref && half && code == COARSE_CODE && !lock && !int_rst,
             $sformatf("bank and master state at coarse strobe, cycle %0d", cycle));
       poly_pct = TRIM_STEP_PCT * (real'(trim) - trim_true);
-      target_pct = -BANK_LSB_PCT * (real'(code) + 0.5 * half - 16.0);
+      target_pct = COARSE_OFFSET_PCT - BANK_LSB_PCT * (real'(code) + 0.5 * half - COARSE_CODE - 0.5);
       answer = poly_pct > target_pct;
     end else begin
       sampled = $realtime + aux_delay;
@@ -244,11 +249,9 @@ module tb_cal_ctrl;
   end
 
   // Expected results
-  // The trim must be the nearest step. The search itself ends on the highest
-  // trim whose poly lies at most the bank offset (2.5 LSB, 0.46 of a trim
-  // step) above the ideal, so it rounds up from 0.54 of a step rather than
-  // from one half. A true trim between those two points is counted as a
-  // rounding miss, listed but not failed, and any other wrong trim fails.
+  // The trim must be the nearest step. A trim on the step below, which a
+  // search without the half-step offset would give, is counted as a rounding
+  // miss and listed, and any other wrong trim fails.
   function automatic int nearest_trim(input real t);
     int n;
     if (t + 0.5 < 0.0) return 0;
@@ -256,13 +259,9 @@ module tb_cal_ctrl;
     return n > 15 ? 15 : n;
   endfunction
 
-  function automatic int coarse_trim(input real t);
-    int n;
-    real offset;
-    offset = BANK_LSB_PCT * (16.0 - COARSE_CODE - 0.5) / TRIM_STEP_PCT;
-    if (t + offset < 0.0) return 0;
-    n = $rtoi(t + offset);
-    return n > 15 ? 15 : n;
+  function automatic int floor_trim(input real t);
+    if (t < 0.0) return 0;
+    return t >= 15.0 ? 15 : $rtoi(t);
   endfunction
 
   function automatic int floor_code(input real c);
@@ -326,8 +325,8 @@ module tb_cal_ctrl;
     x_ready = c >= READY_CYCLE && phase_found;
     x_mux = phase_found ? c < READY_CYCLE : c < 80;
     x_cal_on = x_mux;
-    x_int_rst = c < 10 || (coarse && (c - 10) % 10 == 0) || c == 50;
-    x_lock = c > 50;
+    x_int_rst = c < 10 || (coarse && (c - 10) % 10 == 0 && h % 2 == 0) || c == 50;
+    x_lock = c > 50 || (coarse && (c - 10) % 10 >= 1 && (c - 10) % 10 <= 8);
     x_aux_sel = c >= 50;
     x_astrobe = h % 2 == 0 && ((coarse && (c - 10) % 10 == 9) || (c >= 60 && c < 70));
     x_pd_rst = 1'b1;
@@ -486,7 +485,7 @@ module tb_cal_ctrl;
     // Results
     rtl_found = rec_flags[2 * READY_CYCLE][10] === 1'b1;
     check(rtl_found == phase_found, phase_found ? "phase lost" : "phase taken from no tone");
-    if (trim != nearest_trim(trim_model) && trim == coarse_trim(trim_model)) begin
+    if (trim != nearest_trim(trim_model) && trim == floor_trim(trim_model)) begin
       rounding_misses++;
       $display("MISS %s: trim %0d for %.2f, nearest is %0d", case_name, trim, trim_model, nearest_trim(trim_model));
     end else
