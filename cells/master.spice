@@ -51,6 +51,9 @@ xsinv sampb samp vdd vss sg13g2_inv_1
 xhn intout samp hold vss sg13_lv_nmos w=2u l=0.13u ng=1
 xhp intout sampb hold vdd sg13_lv_pmos w=4u l=0.13u ng=1  $ 1 kOhm, settles 0.5 pF in the 5 ns pulse
 xch hold vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF
+cwsamp samp vss 5f
+cwsampb sampb vss 5f
+cwhold hold vss 20f  $ run to the aux comparator's input mux
 
 * tune buffer
 * A unity follower keeps the 13 pF of gates off the hold node, so the integrator runs at the vtune

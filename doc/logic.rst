@@ -20,7 +20,7 @@ clk          in         1 MHz clock
 en           in         enable, low clears every register at once
 cmp          in         main comparator, 1 when the slave output's peak is above the
                         reference peak (corner too high)
-aux          in         aux comparator, 1 when the integrator is above ``vref`` (coarse,
+aux          in         aux comparator, 1 when the master's hold is above ``vref`` (coarse,
                         poly too high) or when ``tonep`` > ``tonen`` (lock)
 code[4:0]    out        bank code, 16 is nominal
 half         out        half-LSB bank bit
@@ -30,7 +30,8 @@ ready        out        both codes are final
 mux          out        1 puts the tone on the slave input
 byp          out        1 bypasses the replica NMOS group
 int_rst      out        1 resets the master integrator
-lock         out        1 runs the master's sample and hold, loop closed
+lock         out        1 runs the master's sample and hold (coarse integration, and
+                        the closed loop from cycle 51)
 aux_sel      out        aux comparator input, 0 for integrator and ``vref``, 1 for the tone
 pd_rst       out        1 holds both peak detectors in reset
 pd_acq       out        1 lets both peak detectors acquire, 0 with ``pd_rst`` 0 freezes them
@@ -43,7 +44,8 @@ cal_on       out        1 biases the detectors and comparators
 d_cosim output list. Both comparators decide on the rising edge of their clock
 and hold their output until the next rising edge. Most outputs change on the
 rising clock edge. ``pd_rst``, ``pd_acq`` and ``strobe`` sit on a half-clock
-grid and ``astrobe`` falls mid-cycle (see Half-cycle outputs).
+grid, ``astrobe`` falls mid-cycle and ``int_rst`` falls mid-cycle in the coarse
+search (see Half-cycle outputs).
 
 Sequence
 --------
@@ -56,7 +58,8 @@ synchroniser lets go (see Reset). Ready therefore comes 283 to 284 us after
 Phase      Cycles     Outputs
 =========  =========  ===========================================================================
 start      0 to 9     ``mux`` 1, code 16, trim 8, ``byp`` 1, ``cref`` 1, ``int_rst`` 1, ``cal_on`` 1
-coarse     10 to 49   code 13 with ``half`` 1 and ``cref`` 1, ``byp`` 1, four trim steps of 10 cycles
+coarse     10 to 49   code 13 with ``half`` 1 and ``cref`` 1, ``byp`` 1, four trim steps of 10 cycles,
+                      ``lock`` 1 in cycles 1 to 8 of each step
 lock       50 to 79   ``byp``, ``cref`` and ``half`` 0, code 16, ``int_rst`` 1 in cycle 50,
                       ``lock`` 1 from cycle 51, ``aux_sel`` 1, ``astrobe`` in cycles 60 to 69
 fine       80 to 281  five bank steps of 40 cycles, the last decision at cycle 281 at the latest
@@ -68,26 +71,37 @@ Coarse step
 ~~~~~~~~~~~
 
 The trim is searched from its top bit down. In the first cycle of a step the
-trial bit is set and the integrator is reset. The integrator then takes eight
-charge transfers, and ``astrobe`` rises in the tenth cycle. If ``aux`` reads 1
-at the next edge the trial bit is cleared, and that edge also sets the next
+trial bit is set and the integrator is reset for half a cycle. The reset lets
+go on the falling edge, and the integrator then takes eight charge transfers
+(cycles 1 to 8). ``lock`` makes the master's sample and hold follow the
+integrator after each transfer, and it drops before the sample of cycle 9, so
+the hold keeps the value of the falling edge of cycle 8. The replica has then
+run for exactly eight clock periods against eight whole packets. ``astrobe``
+rises in cycle 9 and the aux comparator reads the frozen hold. If ``aux`` reads
+1 at the next edge the trial bit is cleared, and that edge also sets the next
 trial bit.
 
-=============  ==========================================
+=============  ======================================================
 Cycle in step  Action
-=============  ==========================================
-0              trial bit set, ``int_rst`` 1
-1 to 8         ``int_rst`` 0, eight charge transfers
-9              ``astrobe`` 1
+=============  ======================================================
+0              trial bit set, ``int_rst`` 1 for the first half
+1 to 8         eight charge transfers, ``lock`` 1, hold sampled after each
+9              ``lock`` 0, ``astrobe`` 1, hold frozen
 next 0         ``aux`` read, 1 clears the trial bit
-=============  ==========================================
+=============  ======================================================
 
-During the search the bank sits at ``COARSE_CODE`` (13) with ``half`` set,
-2.5 LSB below 16. That lowers the switched capacitor by 1.6 % and raises its
-resistance target by 0.46 of a 3.5 % trim step, so the search rounds up from
-0.54 of a step instead of always stopping on the step below. For example, a
-string whose ideal trim is 9.7 ends at 10, where a plain search would stop
-at 9, and one at 9.5 ends at 9.
+The first build released the reset on a rising edge and let the aux latch read
+the integrator itself. That gave nine packets against about 8.2 us of replica
+current, because the latch fires 0.15 to 0.2 us after its clock, and the
+search ended about three steps low (Master, bias and top-level notes).
+
+During the search the bank sits at ``COARSE_CODE`` (13) with ``half`` set, and
+the coarse reference bit is sized so that the decision falls half a trim step
+above the poly target. The search therefore ends at the nearest step. For
+example, a string whose ideal trim is 9.7 ends at 10, where a search without
+the offset would stop at 9, and one at 9.4 ends at 9. The bank alone gives
+1.6 % of the offset, 0.46 of a 3.5 % step, and the reference bit the rest,
+because the bank moves only in half-LSB steps.
 
 Tone phase
 ~~~~~~~~~~
@@ -209,6 +223,10 @@ moves at a time.
 samples in a row each get a rising edge. It is the XOR of a flop that toggles
 on the rising edge and a flop that copies it on the falling edge.
 
+In the coarse search ``int_rst`` is the AND of its rising-edge flop and the
+inverse of a falling-edge flop that copies the coarse reset, so the reset lets
+go half a cycle after it starts, with one input moving at a time.
+
 Reset
 -----
 
@@ -235,8 +253,9 @@ Verification
 ``make logic-figures`` runs two Icarus testbenches and prints their figures.
 The model of the analog side in ``rtl/tb_cal_ctrl.sv`` answers both
 comparators from a chosen true trim and bank code, with a 3.5 % trim step and
-a 0.64 % bank LSB. Its aux comparator signs the tone as it was d after the
-strobe edge, and at random from a fixed seed when the tone is within 50 ns of
+a 0.64 % bank LSB. In the coarse search its aux comparator answers 1 when the
+trial trim lies more than half a step above the true trim. In lock it signs the
+tone as it was d after the strobe edge, and at random from a fixed seed when the tone is within 50 ns of
 a zero crossing then. Its main comparator answers right only after an
 acquisition that starts in the release window, lasts 10.0 us and is strobed
 0.5 us after the freeze, and it drives the right answer on ``cmp`` only from
@@ -262,9 +281,9 @@ the checks, each counted in ``failures``:
 - 14 aux strobes, five main strobes, the LSB decision taken before ``ready``
 - the final trim at the nearest step and the code at the search's floor
   (with ``half`` set at ready), ``ready`` at cycle 282 and within 300 us of
-  ``en``. A trim that misses the nearest step only because the search rounds
-  up from 0.54 of a step is printed as ``coarse_rounding_misses`` and listed
-  in ``signoff/pending``, not counted in ``failures``
+  ``en``. A trim on the step below the nearest one, which a search without
+  the half-step offset would give, is printed as ``coarse_rounding_misses``
+  (0 in ``make logic-figures``) and not counted in ``failures``
 - the phase found whenever the model finds one (a lost phase fails), and none
   from a pattern no tone can make
 
@@ -364,11 +383,12 @@ release_delay_d120_max_us    2.417     ``make logic-figures``, sweep at d = 0.12
 release_delay_d200_min_us    1.764     ``make logic-figures``, sweep at d = 0.20 us
 release_delay_d200_max_us    2.347     ``make logic-figures``, sweep at d = 0.20 us
 unknown_outputs              0         ``make logic-figures`` and ``make logic-gate-figures``
+coarse_rounding_misses       0         ``make logic-figures`` and ``make logic-gate-figures``
 violations                   0         ``make flow-figures``, density rules left out
-setup_slack_slow_ns          298.598   ``make flow-figures``
-hold_slack_slow_ns           0.547     ``make flow-figures``
-setup_slack_fast_ns          299.297   ``make flow-figures``
-hold_slack_fast_ns           0.110     ``make flow-figures``
+setup_slack_slow_ns          298.543   ``make flow-figures``
+hold_slack_slow_ns           0.574     ``make flow-figures``
+setup_slack_fast_ns          299.276   ``make flow-figures``
+hold_slack_fast_ns           0.122     ``make flow-figures``
 ready_us                     283.204   ``make cosim-figures``, from ``en`` rising
 release_us                   106.704   ``make cosim-figures``, first release from ``en``
 acquire_us                   10        ``make cosim-figures``

@@ -142,3 +142,25 @@ A keyword as a variable name
 The first build of the new testbench stopped with syntax errors at a variable
 named ``before``, which is a SystemVerilog keyword (``solve ... before``). It
 was renamed.
+
+Coarse search rounded from 0.54 of a step
+-----------------------------------------
+
+The testbench's model put the coarse decision at the bank offset alone, 2.5
+LSB or 0.46 of a trim step, so a true trim between x.50 and x.54 ended one
+step low, and ``make logic-figures`` listed 32 such trims. The circuit itself
+sat lower still, because the coarse integration read low (Master, bias and
+top-level notes). The coarse reference bit is now sized so that the decision
+falls half a step above the poly target, and the model takes that half step,
+so the search ends at the nearest step and the count is 0.
+
+Coarse integration window
+-------------------------
+
+The integrator reset used to let go on a rising edge, one packet before the
+replica had run a whole cycle, and the aux latch read the running integrator
+0.15 to 0.2 us after its clock. The reset now lets go on the falling edge of
+the step's first cycle, ``lock`` runs the master's hold over cycles 1 to 8 and
+drops before cycle 9, and the aux comparator reads the hold. The routed flow
+still ends with no violation (setup slack 298.543 ns slow, hold slack
+0.122 ns fast, ``make flow-figures``).
