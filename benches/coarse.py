@@ -9,6 +9,12 @@ from benches.spicerun import includes, run, signoff_files, values  # noqa: E402
 from benches.trimrule import nearest, trim_rule  # noqa: E402
 
 PARENTS = ["rmos", "master"]
+
+# The aux comparator reads the hold through its input mux, clocked in tick 9 as in the circuit.
+AUX = """vastrobe astrobe 0 pwl(0 0 {start} 0 {rise} {vdd} {stop} {vdd} {fall} 0)
+xamux hold href 0 0 0 vdd auxp auxn vdd 0 cmp_mux
+xaux auxp auxn astrobe auxout ibaux vdd 0 comparator
+"""
 COARSE_CODE = 13
 TRIMS_BELOW = {"edge": 2, "latch": 4}
 TRIMS_ABOVE = {"edge": 2, "latch": 0}
@@ -23,11 +29,11 @@ TIMINGS = {
     # the logic's timing: release on the falling edge of tick 0, eight packets, hold sampled
     # at the falling edge of tick 8, aux strobed at tick 9
     "edge": dict(release=TICK0 + 0.5e-6, lock_from=TICK0 + 1e-6, lock_to=TICK0 + 9e-6,
-                 read=TICK0 + 9.2e-6, node="hold"),
+                 read=TICK0 + 9.2e-6, node="hold", reference="href", aux=True),
     # the first build's timing: release at tick 1, nine packets, integrator read 0.2 us
     # after the aux strobe at tick 9
     "latch": dict(release=TICK0 + 1e-6, lock_from=None, lock_to=None,
-                  read=TICK0 + 9.2e-6, node="xm.intout"),
+                  read=TICK0 + 9.2e-6, node="xm.intout", reference="vref", aux=False),
 }
 
 BIAS = """vsupply vdd 0 {vdd}
@@ -37,7 +43,6 @@ venb enb 0 0
 xbias ibias en enb vdd vcm vref vtop ib1 ib2 ibint ibfol ibbt ibbr ib3 ibpdr ibcmp ibaux vdd 0 bias
 rload1 vdd ibpdr 20k
 rload2 vdd ibcmp 20k
-rload3 vdd ibaux 20k
 rload4 vdd ib1 20k
 rload5 vdd ib2 20k
 rload6 vdd ib3 20k
@@ -105,11 +110,13 @@ def decisions(folder, head, vdd, name, timing, trims):
         sweep += [
             f"tran 10n {timing['read'] + 0.1e-6} uic",
             f"meas tran dec{trim} find v({timing['node']}) at={timing['read']}",
-            f"meas tran ref{trim} find v(vref) at={timing['read']}",
+            f"meas tran ref{trim} find v({timing['reference']}) at={timing['read']}",
             f"meas tran gap{trim} find v(xm.vg) at={TICK0 + 8.49e-6}",
             f"meas tran base{trim} find v(xm.vrefb) at={TICK0 + 8.49e-6}",
             f"meas tran span{trim} avg v(xm.vtopb) from={timing['release'] + 0.1e-6} to={timing['read'] - 1.3e-6}",
             f"let mv{trim} = 1000*(dec{trim} - ref{trim})",
+            *([f"meas tran out{trim} find v(auxout) at={TICK0 + 9.45e-6}",
+               f'echo "{name}_aux_{trim} = $&out{trim}"'] if timing["aux"] else []),
             f"let vg{trim} = 1000*(gap{trim} - base{trim})",
             f"let across{trim} = 1000*(span{trim} - base{trim})",
             f'echo "{name}_mv_{trim} = $&mv{trim}"',
@@ -117,6 +124,9 @@ def decisions(folder, head, vdd, name, timing, trims):
             f'echo "{name}_across_mv_{trim} = $&across{trim}"',
         ]
     control = "\n".join(sweep)
+    start = TICK0 + 9e-6
+    aux = (AUX.format(vdd=vdd, start=start, rise=start + 2e-9, stop=start + 0.5e-6, fall=start + 0.502e-6)
+           if timing["aux"] else "rload3 vdd ibaux 20k")
     output = run(folder, f"coarse_{name}", f"""* coarse decision, {name} timing
 {head}
 {BIAS.format(vdd=vdd)}
@@ -135,9 +145,9 @@ vb1 b1 0 {code[1]}
 vb0 b0 0 {code[0]}
 vhalf half 0 {vdd}
 vcref cref 0 {vdd}
-xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold vdd 0 master
+xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold href vdd 0 master
 cgates vtune 0 10p
-
+{aux}
 * At slow_cold the transient stopped in reset with a time step too small at the bias line, as the
 * whole circuit did; the calibration bench's 1 TOhm shunt lets it through.
 .options rshunt=1e12
@@ -153,7 +163,7 @@ cgates vtune 0 10p
         keys = [f"{name}_mv_{trim}", f"{name}_vg_mv_{trim}", f"{name}_across_mv_{trim}"]
         if not all(key in found for key in keys):
             sys.exit(f"the {name} deck printed no decision at trim {trim}")
-        result[trim] = [found[key] for key in keys]
+        result[trim] = [found[key] for key in keys] + [found.get(f"{name}_aux_{trim}")]
     return result
 
 
@@ -190,8 +200,10 @@ def main():
     for name, timing in TIMINGS.items():
         result = decisions(folder, head, vdd, name, timing, around[name])
         for trim in around[name]:
-            level, gap, across = result[trim]
-            print(f"{name}_t{trim}: decision {level:+.2f} mV, vg - vrefb {gap:+.3f} mV as p1 opens, {across:.2f} mV across the replica")
+            level, gap, across, aux = result[trim]
+            said = "" if aux is None else f", aux {int(aux > vdd / 2)}"
+            print(f"{name}_t{trim}: decision {level:+.2f} mV{said}, vg - vrefb {gap:+.3f} mV as p1 opens, "
+                  f"{across:.2f} mV across the replica")
         found = threshold(result)
         low, high = around[name][0], around[name][-1]
         per_step = (result[high][0] - result[low][0]) / (high - low)

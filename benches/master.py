@@ -63,7 +63,7 @@ vb1 b1 0 0
 vb0 b0 0 0
 vhalf half 0 0
 vcref cref 0 0
-xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold vdd 0 master
+xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold href vdd 0 master
 cgates vtune 0 10p
 rload4 vdd ib1 20k
 * The step stopped at fast_cold with a time step too small at the bias line, as the whole circuit

@@ -13,7 +13,7 @@ xclk clk p1 p1b p2 p2b ps vdd vss nonoverlap
 
 * master
 xmaster vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb code0 code1 code2 code3 code4 half cref ibint ibfol ibbt ibbr
-+ hold vdd vss master
++ hold href vdd vss master
 
 * slave
 xslave inp inn tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm iboa1 iboa2 vdd vss biquad
@@ -29,7 +29,7 @@ xpdref tap holdref pdrst pdrstb pdacq pdacqb ibpdr vdd vss peak_detector
 xcmp holdref holdout strobe cmpout ibcmp vdd vss comparator
 
 * aux comparator
-xamux hold vref tonep tonen auxsel auxselb auxp auxn vdd vss cmp_mux
+xamux hold href tonep tonen auxsel auxselb auxp auxn vdd vss cmp_mux
 xaux auxp auxn astrobe auxout ibaux vdd vss comparator
 
 * logic boundary

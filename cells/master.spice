@@ -1,5 +1,5 @@
 * leewaytune master: replica string against a switched-capacitor resistor
-.subckt master vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr hold vdd vss
+.subckt master vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr hold href vdd vss
 
 * reference buffers
 * The bank takes 0.3 pC from vtop at every p1. From the ladder's 22 kOhm that dip averages 7 mV, which
@@ -54,6 +54,16 @@ xch hold vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF
 cwsamp samp vss 5f
 cwsampb sampb vss 5f
 cwhold hold vss 20f  $ run to the aux comparator's input mux
+
+* reset-level hold
+* The aux comparator reads the hold against a copy of the integrator's reset level, taken through
+* the same gate onto the same capacitor. The preamp's turn-on kick is then common to both inputs,
+* where against the stiff vref it moved the hold alone, and the integrator's offset cancels.
+xrhn intout rst href vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrhp intout rstb href vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xcrh href vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF, as the hold
+xrhd vss href vss vss sg13_lv_nmos w=4u l=1u ng=1  $ gate load of the follower's input, as on the hold
+cwhref href vss 20f
 
 * tune buffer
 * A unity follower keeps the 13 pF of gates off the hold node, so the integrator runs at the vtune
