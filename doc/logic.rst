@@ -20,8 +20,8 @@ clk          in         1 MHz clock
 en           in         enable, low clears every register at once
 cmp          in         main comparator, 1 when the slave output's peak is above the
                         reference peak (corner too high)
-aux          in         aux comparator, 1 when the master's hold is above ``vref`` (coarse,
-                        poly too high) or when ``tonep`` > ``tonen`` (lock)
+aux          in         aux comparator, 1 when the master's hold is above its reset level
+                        (coarse, poly too high) or when ``tonep`` > ``tonen`` (lock)
 code[4:0]    out        bank code, 16 is nominal
 half         out        half-LSB bank bit
 cref         out        coarse reference bank bit
@@ -77,7 +77,8 @@ go on the falling edge, and the integrator then takes eight charge transfers
 integrator after each transfer, and it drops before the sample of cycle 9, so
 the hold keeps the value of the falling edge of cycle 8. The replica has then
 run for exactly eight clock periods against eight whole packets. ``astrobe``
-rises in cycle 9 and the aux comparator reads the frozen hold. If ``aux`` reads
+rises in cycle 9 and the aux comparator reads the frozen hold against a
+second hold that kept the integrator's reset level. If ``aux`` reads
 1 at the next edge the trial bit is cleared, and that edge also sets the next
 trial bit.
 

@@ -32,13 +32,91 @@ the vtune level (0.6 to 0.95 V).
 Integrator's dynamic error
 --------------------------
 
-The integrator ramps continuously with the replica's current, and a Miller
-op-amp needs an input of I Cc / (Cint gm1) to keep that ramp going, about 4 mV
-at 0.3 uA. That is 4 % of the 100 mV across the replica. The error is the same
-in the coarse search and in lock, so the bank absorbs it, but it shifts the
-chosen trim down by about one step and rho up to about 0.18. It is listed with
-the master's offset in ``signoff/pending`` (master_offset), since an
-auto-zeroed or faster integrator is the fix.
+The integrator ramps with the replica's current between packets, and the
+Miller op-amp needs an input of about slope / (2 pi GBW) to keep that ramp
+going. With 2 pF the slope is 0.15 V/us and vg stood 2.2 mV above vrefb all
+through the ramp (hand run of the coarse deck at tt, trim 8). The average of
+vg over the cycle stays within 0.2 mV of vrefb, because vg dips by about
+45 mV at every transfer, so the replica's own current is hardly affected. The
+packet is what carries the error. The right plate leaves vg at the end of p1
+with those 2.2 mV on it, so every packet is 2.3 % too large, and the coarse
+search ended 0.7 step low even with the integration window mended. The
+coarse search now integrates on 8 pF (see Coarse search below the rule). In
+lock the error is the same at every code and the bank absorbs it. It is
+listed with the master's offset in ``signoff/pending`` (master_offset).
+
+Coarse search below the rule
+----------------------------
+
+The whole circuit chose trims 1 to 3 steps below the rule that the benches use
+(tt 5 against 7.9). ``benches/coarse.py`` confirms the cause on the master
+alone. It resets, integrates and reads the master exactly as one coarse
+decision does, at the trims around the rule, and interpolates the trim at
+which the decision changes sign. The rule's nearest step needs that threshold
+half a step above ``trim_rule``. With the first build's timing (reset released
+on a rising edge, the aux latch reading the integrator 0.2 us into the tenth
+cycle) the threshold at tt sat at 4.96 against 8.41, 3.45 steps low. Nine
+packets met 8.2 us of replica current, a 9.8 % bias, which is 2.7 steps, and
+the integrator's dynamic error made the rest (hand run of the coarse bench at
+tt with the 2 pF integrator, schematic).
+
+The integration window is now exact. The reset lets go on the falling edge of
+the step's first cycle, eight packets follow, the master's hold samples the
+integrator after each of them, and the hold stops on the falling edge of
+cycle 8. The aux comparator then reads the frozen hold in cycle 9 (Calibration
+logic, Coarse step). That left the threshold 0.78 step low at tt, and the
+dynamic error took 0.7 of it (see Integrator's dynamic error). The coarse
+search therefore integrates on 8 pF. A 6 pF MIM joins the 2 pF integrating
+capacitor through a switch that ``byp`` closes, and a second switch shorts it
+at vg in lock, so the loop gain in lock is unchanged. vg then stands 0.6 mV
+above vrefb as p1 opens, and the dynamic error falls to 0.27 step at tt. One
+step is about 12 mV at the hold.
+
+Over the corners the remaining error ran from 0 (fast_cold) to -0.63 step
+(slow_hot), about -0.4 step in the middle. Part of it is static and part
+dynamic. The static part is the replica's poly against the coarse switched
+capacitor with the integrator taken out, -0.2 step at the slow corners and
++0.17 step at fast_hot, so the 28-unit string and the bank do not follow the
+7-unit string and the 10 pF of the rule exactly. The coarse reference bit was
+made about 50 fF smaller (0.49 pF), which moves the decision up by 0.4 step.
+At tt the threshold then sits at 8.50 against 8.41, 0.09 step above the half
+step (hand runs of the coarse bench, schematic, before the reset-level hold
+below).
+
+Aux comparator kicked the hold
+------------------------------
+
+With the aux comparator reading the hold against ``vref``, the whole circuit
+at tt ended at trim 2. A run of the same deck to 48 us showed why. When the
+aux preamp turns on, its 300 um2 input pair lifts whatever drives it. The
+hold, a 0.5 pF node, rose by 75 to 110 mV, while ``vref`` on the ladder with
+its 2.4 pF rose by 15 mV, so every decision read 'poly too high'. The hold is
+now compared with a second hold of the same size, which takes the
+integrator's reset level through the same gate while ``int_rst`` is high, with
+a dummy gate for the follower's input. Both rise together by about 106 mV,
+the difference shrinks to about half by the charge sharing, and 1 to 4 mV of
+kick is left over, about 0.1 to 0.3 step. The integrator's offset and the
+vrefb buffer's offset now cancel as well. The same 48 us run then ended the
+coarse search at trim 8 (hand runs at tt, schematic).
+
+Master loop rang at half the clock rate
+---------------------------------------
+
+At fast_cold with the trim set by the rule (15), the master bench's hold
+alternated by about 38 mV from one clock to the next and the ringing lost only
+about 5 % a clock, so ``overshoot_pct`` read 22.7 % at trim 15 and 15.0 % at
+trim 14 (hand run of the master bench at fast_cold before the change below,
+schematic). The cause is the replica's gate charge. The NMOS group sits at vg,
+so when vtune steps, its gate capacitance pushes a charge into vg that moves
+the integrator back by almost the same step (about 0.95 of it at fast_cold)
+before the next sample. That is a negative feedback through one clock with a
+gain near 1, and it rings at half the clock rate. With a 4 pF integrator the
+ringing was gone but the loop slowed to about 20 us at fast_cold. Instead,
+vtune now reaches the gates through 200 kOhm, 2.6 us with the 13 pF of gates,
+so a step of the hold spreads over several clocks and the half-clock mode dies
+out. The step response at fast_cold is then monotonic, with a time constant
+of about 10 us that the gate charge sets, since it adds to Cint at low
+frequency.
 
 Master loop oscillated
 ----------------------
@@ -125,3 +203,34 @@ slow_hot the same run stops with a time-step error at 42.63 us, 130 ns after
 the aux comparator's clock in the last coarse step. A rerun of that deck from
 0 to 42.7 us with every node saved passed the same instant, so the failure
 depends on the step history and is not yet traced.
+
+Time step collapsed at slow_hot in the coarse search
+----------------------------------------------------
+
+With the hold sampling the integrator in the coarse search, the whole circuit
+at slow_hot stopped with 'timestep too small' at 16.01 us (trouble with node
+``clk``), in the sample pulse of the second transfer of the first coarse
+step, while every node around the hold stood still. The sample line, its
+inverse and the hold had no wire load. With 5 fF on ``samp`` and ``sampb``
+and 20 fF on the hold (its run to the aux mux), a rerun of the same deck passed
+45 us, and the whole transient at slow_hot now runs to its end (see Whole
+circuit at the corners). The cause is not traced further than that, so it may
+come back with another step history.
+
+Whole circuit at the corners
+----------------------------
+
+Each figure below comes from ``signoff sim signoff/leewaytune.toml calibration
+--corner X`` on the schematic, with the tone at 18 degrees. The trim must come
+within 0.6 step of ``trim_rule``.
+
+==========  ==========  ====  ====  =================  ========
+Corner      trim_rule   trim  code  corner_error_pct   ready_us
+==========  ==========  ====  ====  =================  ========
+tt          7.909       8     13    +0.153             283.5
+slow_hot    2.440       2     7     -3.491             283.5
+==========  ==========  ====  ====  =================  ========
+
+At tt rho came to 0.172 with 180 mV of overdrive, and at slow_hot to 0.220
+with 261 mV. The corner error at slow_hot, near the edge of the ±4 %, is left
+by the fine search (code 7), not by the trim. Its cause is not traced here.
