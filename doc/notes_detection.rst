@@ -146,6 +146,18 @@ fast_cold   0.51       93           297          10.4         892     555
 fast_hot    0.27       61           148          4.4          708     571
 ==========  =========  ===========  ===========  ===========  ======  ======
 
+With the present cells the whole circuit calibrates at tt and at fast_hot
+(``signoff sim signoff/leewaytune.toml calibration --corner tt``, and
+``--corner fast_hot``, schematic, nominal devices):
+
+=========  ===========================  =============  ==========  ==========
+Corner     Corner after calibration     Code, trim     Ready       Supply
+=========  ===========================  =============  ==========  ==========
+tt         -0.25 % (199.5 kHz)          13, 5          283.5 us    344.3 uA
+fast_hot   -0.19 % (199.6 kHz)          11, 12         283.5 us    371.4 uA
+=========  ===========================  =============  ==========  ==========
+
+
 The ``offset`` bench's own step was checked on sample 1 of the run above,
 rerun with the 5 ns step and tolerance halved to 2.5 ns: 2.897 mV became
 2.912 mV, a move of 0.016 mV.
@@ -288,8 +300,9 @@ Latch common node
     Sample 23 of the offset run stopped with 'timestep too small' 155 ns
     after ``clk`` fell, where the delayed clock resets the latch. The common
     node now has its own reset switch to ``vdd``, like the other latch nodes.
-    With this and the shared level, all 30 samples ran to their end and sample
-    23 read 1.24 mV. The two changes were not run apart.
+    With this and the shared level, all 30 samples at tt ran to their end and
+    sample 23 read 1.24 mV. The two changes were not run apart, and one
+    sample at fast_hot still stopped at the latch decision (Open items).
 
 Offset attempts
 ---------------
@@ -343,11 +356,18 @@ Open items
 - The shared level ripples by about 1 mV peak to peak at the tone frequency
   through the followers' gate-to-well capacitance. Both followers see the
   same ripple, but at the times of different peaks.
-- A run at fast_hot over the 30 seeds (``make offset-fast-hot``) has not been
-  made yet, so rows 28 and 31 have no mismatch figure at fast_hot.
+- At fast_hot the offset is far outside the budget. The ``offset`` bench at
+  fast_hot (the command of ``make offset-fast-hot`` with one core) was
+  stopped after 11 of the 30 samples for lack of time. Eight gave -6.05 to
+  +6.89 mV (sigma 5.1 mV, mean +0.69 mV), samples 5 and 10 lay beyond +8 and
+  -8 mV, the edges of the search, and sample 4 stopped with 'timestep too
+  small' at 54.945 us, 70 ns after the strobe, naming node ``rst``. The hold
+  gain of 0.27 and the preamp gain of 4.4 there let the latch's offset through
+  almost whole. The stiff step at the latch decision is therefore not cured
+  at fast_hot.
 - Only the releases the finder chooses were swept at the corners. The whole
   tone period and slow_hot and fast_cold are not swept with these cells. None
-  of the 12 sweep runs and none of the 30 offset samples stopped on the time
-  step.
+  of the 12 sweep runs and none of the 30 offset samples at tt stopped on
+  the time step.
 - While ``calon`` is low the level buffer has no current and the ``level``
   line, which carries both followers' wells, floats with the detectors off.
