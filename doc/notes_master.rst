@@ -81,7 +81,10 @@ capacitor with the integrator taken out, -0.2 step at the slow corners and
 made about 50 fF smaller (0.49 pF), which moves the decision up by 0.4 step.
 At tt the threshold then sits at 8.50 against 8.41, 0.09 step above the half
 step (hand runs of the coarse bench, schematic, before the reset-level hold
-below).
+below). The bench now also clocks the aux comparator on the hold and the
+reset-level hold, as the circuit does. In that form it has not been run at
+the corners yet (``make coarse-decisions``), so the whole-circuit runs below
+are the figures of record.
 
 Aux comparator kicked the hold
 ------------------------------
@@ -229,8 +232,47 @@ Corner      trim_rule   trim  code  corner_error_pct   ready_us
 ==========  ==========  ====  ====  =================  ========
 tt          7.909       8     13    +0.153             283.5
 slow_hot    2.440       2     7     -3.491             283.5
+fast_cold   14.950      15    15    +0.616             283.5
+fast_hot    13.859      14    8     -2.107             283.5
 ==========  ==========  ====  ====  =================  ========
 
-At tt rho came to 0.172 with 180 mV of overdrive, and at slow_hot to 0.220
-with 261 mV. The corner error at slow_hot, near the edge of the ±4 %, is left
+slow_cold has no full run yet. The same deck stopped at 55 us, after the last
+coarse decision, chose trim 3 against a rule of 3.142 (hand run of the
+calibration deck with the slow_cold models at -40 degC and 1.08 V,
+schematic), so its code and corner error are still to be shown.
+
+Before these changes the same runs chose trim 5 at tt, 11 at fast_cold and 12
+at fast_hot, and slow_hot stopped at 42.63 us. Now rho comes to 0.172 at tt
+(180 mV of overdrive), 0.220 at slow_hot (261 mV), 0.174 at fast_cold
+(109 mV) and 0.192 at fast_hot (239 mV). The corner error at slow_hot, near the edge of the ±4 %, is left
 by the fine search (code 7), not by the trim. Its cause is not traced here.
+
+Master bench at the rule's trim
+-------------------------------
+
+The master bench now sets the trim by the rule's nearest step, as the thd
+bench does, and repeats the code step one trim lower, where the NMOS carry
+more of the string (``band_overshoot_pct``). The step runs from 60.5 us to
+140 us, so the lock transient from reset has died out before it. Figures come
+from ``signoff sim signoff/leewaytune.toml master --corner X`` on the
+schematic. rho is that of the replica after the step.
+
+==========  ====  ======  =============  ==========  ===========  ===================
+Corner      trim  pm_deg  overshoot_pct  rho         band trim    band_overshoot_pct
+==========  ====  ======  =============  ==========  ===========  ===================
+fast_cold   15    98.51   4.14           0.110       14 (0.136)   5.60
+==========  ====  ======  =============  ==========  ===========  ===================
+
+One trim step below the rule gives rho 0.136 at fast_cold in this bench, short
+of the 0.18 at the top of the band, because the step to code 24 takes the
+replica's share down. A run at rho 0.18 is still to be made.
+
+Master mismatch run
+-------------------
+
+``make master-mismatch`` runs the master alone at tt with ten fixed seeds
+(1 to 10, the kit's mismatch sections). For each seed it prints the coarse
+threshold against the rule and the replica's error against the switched
+capacitor after lock at code 16, and then their mean and sigma. It has not
+been run yet, so no figure exists.
+
