@@ -263,12 +263,13 @@ Corner      trim  pm_deg  overshoot_pct  rho         band trim    band_overshoot
 fast_cold   15    98.51   4.14           0.110       14 (0.136)   5.60
 fast_hot    14    97.81   2.31           0.119       13 (0.137)   2.68
 slow_hot    2     96.37   1.50           0.126       1 (0.154)    1.76
+tt          8     97.43   2.17           0.101       7 (0.133)    2.82
+slow_cold   3     96.96   2.85           0.106       2 (0.143)    3.84
 ==========  ====  ======  =============  ==========  ===========  ===================
 
 One trim step below the rule gives rho 0.136 at fast_cold in this bench, short
 of the 0.18 at the top of the band, because the step to code 24 takes the
-replica's share down. A run at rho 0.18 is still to be made, and tt and
-slow_cold have not been run with this bench yet.
+replica's share down. A run at rho 0.18 is still to be made.
 
 Master mismatch run
 -------------------
