@@ -85,8 +85,8 @@ offset-fast-hot:
 # master alone: coarse decisions at the trims around the rule, every corner
 .PHONY: coarse-decisions master-mismatch
 coarse-decisions:
-	$(SIGNOFF) sim $(CONFIG) coarse --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2 --out build/runs/coarse
+	$(SIGNOFF) sim runs/master.toml coarse --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2 --out build/runs/coarse
 
 # master alone at tt, ten fixed seeds: coarse decision and lock error
 master-mismatch:
-	$(SIGNOFF) sim $(CONFIG) master_mismatch --corner tt -j 1 --out build/runs/master_mismatch
+	$(SIGNOFF) sim runs/master.toml master_mismatch --corner tt -j 1 --out build/runs/master_mismatch
