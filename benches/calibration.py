@@ -52,8 +52,11 @@ def transient(folder, header, netlist, vdd):
 .options method=gear reltol=2e-3 rshunt=1e12
 
 * supply and bias from the bench
+* The bias pin carries 1 pF of pad and wire. Without it slow_cold stopped at 27.0 us with the
+* time step collapsed on ibias; with it the same corner still stops there at 59.0 us.
 vsupply vdd 0 pwl(0 0 1u {vdd})
 iref 0 ibias 10u
+cibias ibias 0 1p
 vclk clks 0 pulse(0 {vdd} 1.5u 2n 2n 498n 1u)
 rclk clks clk 100
 ven ens 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + 2e-9} {vdd})
