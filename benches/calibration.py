@@ -20,7 +20,7 @@ SETTLE_AFTER_READY = 20e-6
 READY_BUDGET = 300e-6
 TONE_PHASE_DEG = float(os.environ.get("SIGNOFF_TONE_DEG", "18"))
 TONE_DELAY = float(os.environ.get("SIGNOFF_TONE_DELAY_US", "0")) * 1e-6
-HOLD_RUN = 100e-6
+HOLD_RUN = 200e-6
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
 MIM_10PF = "\n".join(f"xcp{index} cpa 0 cap_cmim w=25.77u l=25.77u" for index in range(10))
@@ -102,7 +102,7 @@ vsupply vdd 0 {vdd}
 iref 0 ibias 10u
 ven en 0 {vdd}
 venb enb 0 0
-xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux vdd 0 bias
+xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux pdlevel vdd 0 bias
 vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clks clk 100
 xclk clk p1 p1b p2 p2b ps vdd 0 nonoverlap
@@ -124,7 +124,7 @@ vb4 b4 0 {bank[4]}
 vhalf half 0 {vdd}
 vcref cref 0 0
 xmaster vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr
-+ intout vdd 0 master
++ hold href vdd 0 master
 
 * slave idle on its signal input, as the master's load
 vmux mux 0 0

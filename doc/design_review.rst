@@ -158,15 +158,16 @@ been made is marked as open, and the matching item stands in
      - serious
      - Both detectors freeze at one instant (``pd_acq`` falls), 0.5 us before
        the strobe. Each follower is cut from its hold and its drain opened.
-     - ``make detection-sweep``: at tt -0.03 to +0.09 % over the releases the
-       finder chooses (1.76 to 2.42 us), slow_cold -0.41 to -0.72 %,
-       fast_hot -1.3 to -3.0 %. Met at tt, open at the other corners.
+     - Detection sweep over releases 1.75 to 2.25 us (nominal devices,
+       ``doc/detection_sweep.rst``): tt -0.19 to -0.31 %, slow_cold -0.81 to
+       -1.06 %, fast_hot -0.81 to -1.44 %, against the goal of 0.5 %. Met at
+       tt, open at slow_cold and fast_hot; slow_hot and fast_cold not swept.
    * - 19
      - The reset level depended on the input's phase, because the follower
        kept conducting against the reset switch (holds up to 19 mV apart).
      - serious
-     - The follower is cut during reset too, and the hold is pulled to the
-       replica level through a T switch.
+     - The follower is cut during reset, and both holds are pulled through a
+       T switch to one shared level (row 31).
      - Same sweep as row 18. Met at tt, open at the other corners.
    * - 20
      - The tone-phase finder released 1.0 to 2.0 us after the output peak,
@@ -180,32 +181,48 @@ been made is marked as open, and the matching item stands in
      - ``make logic-figures``: 720 phase runs in 1 degree steps with a
        seeded 50 ns zone, no phase lost, every release 1.76 to 2.42 us after
        the peak (window 1.5 to 2.5 us, 550 releases after 2.25 us listed).
-       Whole circuit at tt with the tone at 18 degrees (``calibration``):
-       +0.61 %, met. The 0, 36 degree and late-tone runs are open.
+       ``make tone-phase-run`` on an earlier tree (``doc/tone_phase_run.rst``):
+       0, 18, 36 degrees and 2.6 us late all end at -0.13 % with the same
+       code. Met.
    * - 21
      - The coarse search lands 3 to 4 trim steps below the rule (tt 4 against
        8), so THD at the trim the circuit picks is -59.6 dB at tt.
      - serious
-     - Open. Whole packets against the same integration time, confirmed on a
-       bench of the master alone.
-     - ``calibration`` prints ``trim`` and ``trim_rule``. Open.
+     - Eight whole packets against eight clocks of replica current, the
+       reset released and the hold frozen on falling edges, and 8 pF on the
+       integrator during the coarse search for a quarter of the dynamic
+       error. The master-alone bench (``make coarse-decisions``) showed the
+       old threshold 3.45 steps low at tt (``doc/notes_master.rst``).
+     - Whole circuit with the extracted core (``signoff run``, tone at 18
+       degrees): trim against ``trim_rule`` tt 8 / 7.91, slow_hot 2 / 2.44,
+       fast_cold 15 / 14.95, fast_hot 14 / 13.86, each the rule's nearest
+       step. slow_cold stops before its trim is read (row 23); a hand run of
+       the whole-circuit deck there, stopped at 55 us before the detection
+       changes were merged, gave 3 against 3.14. thd, noise,
+       stability and master now run at the trim the circuit chooses. Met
+       where the corner runs to its end.
    * - 22
      - The fine search's threshold moved over the corners (near -6.5 % at
        fast_cold, +2 % at slow_hot).
      - serious
      - Rows 18 to 20.
-     - ``calibration`` at every corner: tt +0.61 %, slow_cold +0.86 %,
-       fast_cold +1.37 %, fast_hot -2.62 %, slow_hot stops. Open.
+     - ``calibration`` at every corner, extracted core (``signoff run``):
+       tt -0.58 %, slow_hot +2.07 %, fast_cold -0.31 %, fast_hot -1.16 %.
+       Open while slow_cold stops (row 23).
    * - 23
      - Time-step failures at comparator decisions stopped the whole circuit
        and two offset samples.
      - serious
      - Gear integration with a 1 TOhm shunt on every node in the whole-circuit
-       deck. Damping capacitors on the latch nodes and a latch-clock
-       inverter of our own in the comparator.
-     - ``calibration`` runs to its end at tt, slow_cold, fast_cold and
-       fast_hot, but stops at slow_hot at 42.63 us, at an aux decision. One
-       offset sample of 30 and 3 of 60 sweep runs still stop. Open.
+       deck, damping capacitors on the latch nodes, a reset switch on the
+       latch's common node, wire loads on the master's sample line, and 1 pF
+       on the bias pin in the whole-circuit deck.
+     - All 30 offset samples at tt run to their end, and sample 1 moved by
+       0.016 mV at half the time step. slow_hot now runs to its end. slow_cold
+       stops at 27.0 us without the bias pin's 1 pF and at 59.0 us with it,
+       both times 7 ns after a falling clock edge with the step collapsed on
+       ``ibias``, and one offset sample at fast_hot stopped at the latch
+       decision. Open.
    * - 24
      - The slave's fitted Q is 0.736 to 0.743, and a right-half-plane zero
        near 5 MHz shortens the stopband.
@@ -242,16 +259,19 @@ been made is marked as open, and the matching item stands in
      - The aux latch delay stays inside the coarse window, adding +1.85 % or
        losing 4.4 % depending on the edges.
      - serious
-     - Open. End the integration at a clock edge and let the aux comparator
-       read a frozen value.
-     - ``calibration`` trim against ``trim_rule``. Open.
+     - The master's hold freezes on the falling edge of the eighth cycle and
+       the aux comparator reads it against a second hold of the integrator's
+       reset level, so the preamp's kick is common to both.
+     - Row 21's runs. Met where the corner runs to its end.
    * - 28
      - The comparator's PMOS preamp loses its gain at low hold levels at
        the hot corners.
      - serious
-     - Open. The holds now sit about 0.1 V higher (follower well at vdd).
-     - Detection sweep: preamp gain 8.7 at tt, 8.3 at slow_cold, 4.4 to 5.7
-       at fast_hot. Open.
+     - Preamp loads of 200 kOhm. The followers' wells moved from vdd to the
+       shared level, which cut their junction leakage but lowered the holds.
+     - ``make detection-gains`` (nominal devices): preamp gain at the strobe's
+       hold level 9.5 at tt, 11.0 at slow_cold, 7.7 at slow_hot, 10.4 at
+       fast_cold and 4.4 at fast_hot (hold 148 mV). Open at the hot corners.
    * - 29
      - A series resistor of about 2.6 kOhm on the integrating capacitors
        would cost OA2 about 9 degrees at fast_hot.
@@ -272,5 +292,8 @@ been made is marked as open, and the matching item stands in
    * - 31
      - Each detector has its own reset level, about 5 mV sigma apart.
      - moderate
-     - Open. Both reset levels from one buffer.
-     - Offset mismatch run at fast_hot. Open.
+     - Both reset levels and both followers' wells come from one buffer in
+       ``bias``.
+     - Offset mismatch run at fast_hot (``make offset-fast-hot``): stopped
+       after 11 of 30 samples, sigma about 5.1 mV over 8 of them. The shared
+       level is in place; the run that covers it is open.

@@ -9,7 +9,7 @@ SystemVerilog sequencer first trims the poly open-loop, then locks the master an
 binary search on the switched capacitor until the slave passes a 200 kHz tone at 1/√2 of its
 amplitude, which holds the corner within ±4 % of 200 kHz. Every block is a first-cut transistor
 circuit, and the whole circuit runs in ngspice with the logic in Icarus through d_cosim. It calibrates
-at typical and at four of the five corners (see Results).
+at typical and at four of the five corners (see Results); the slave core is drawn.
 
 ```
  inp/inn --(1k)---+
@@ -28,47 +28,51 @@ at typical and at four of the five corners (see Results).
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) and comes from the sign-off run of
-this tree from a clean clone (`make check`, which runs `signoff run signoff/leewaytune.toml`), with
-the bench's tone at 18°, unless the row says otherwise. Separate runs of the calibration bench at each
-corner (`signoff sim signoff/leewaytune.toml calibration --corner CORNER`) gave the same figures.
-Whatever is unmet stands in `signoff/pending`, and `signoff run` ends SIGNOFF OPEN.
+The slave core is drawn (`layout/slave_core.py`, `doc/slave_core_layout.rst`), and every run of the
+main configuration simulates its extracted netlist (capacitance only); the other blocks are schematics.
+The figures below come from a local `signoff run signoff/leewaytune.toml` of commit 70f1b5f with the
+bench's tone at 18°, and the slow_cold whole-circuit run from `signoff sim` with the calibration deck
+of d331d2d (1 pF on the bias pin), unless the row says otherwise. The offset figure is from the same
+local run, whose 30 samples all ended before it was stopped after the calibrations. "Extracted" marks figures from runs with the extracted core. Whatever is unmet
+stands in `signoff/pending`, and `signoff run` ends SIGNOFF OPEN.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| corner after calibration at tt (`function_tt`) | ±4 % | +0.61 % (201.2 kHz, code 14, trim 5, ready 283.5 µs) | met |
-| corner after calibration, every corner | ±4 % | slow_cold +0.86 % (code 19, trim 0), fast_cold +1.37 % (code 16, trim 11), fast_hot -2.62 % (code 7, trim 12); slow_hot stops with a time-step error at 42.63 µs, in the coarse search | open |
-| ready after en | ≤ 300 µs | 283.5 µs at tt, slow_cold, fast_cold and fast_hot; none at slow_hot | open |
-| supply current after ready, tt | ≤ 500 µA | 344.3 µA | met |
-| THD, 400 mVppd at 20 kHz | ≤ -60 dB | -69.6 dB worst (fast_cold), -77.7 dB at tt, at the trim of the logic's rule | met |
-| output noise, 1 kHz to 1 MHz | ≤ 100 µVrms | 96.9 µVrms worst (fast_hot), 80.2 at tt | met |
-| phase margin, slave op-amps | ≥ 55° | 59.0° worst (OA2, fast_hot) | met |
-| phase margin, slave CMFB loops | ≥ 45° | 51.4° worst (OA2, fast_hot) | met |
-| phase margin, master integrator | ≥ 55° | 96.3° worst | met |
-| master overshoot after a code step | ≤ 15 % | 69 % at fast_cold (trim held at 8), 0.8 to 7.1 % elsewhere | open |
-| start-up from en, every node at 0 V | ≤ 20 µs | 0.97 µs worst | met |
-| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | not measured, because sample 23 stops with a time-step error; σ 1.49 mV, mean -0.07 mV over the other 29 (`signoff sim signoff/leewaytune.toml offset --corner tt --samples 30`) | open |
+| corner after calibration at tt (`function_tt`) | ±4 % | -0.58 % (code 19, trim 8, ready 283.5 µs), extracted | met |
+| corner after calibration, every corner | ±4 % | slow_hot +2.07 % (code 24, trim 2), fast_cold -0.31 % (code 20, trim 15), fast_hot -1.16 % (code 19, trim 14), extracted; slow_cold stops with a time-step error on `ibias` at 59.0 µs | open |
+| ready after en | ≤ 300 µs | 283.5 µs at every corner that runs to its end; none at slow_cold | open |
+| supply current after ready, tt | ≤ 500 µA | 412.9 µA, extracted | met |
+| THD, 400 mVppd at 20 kHz | ≤ -60 dB | -77.4 dB worst (slow_cold), -81.4 dB at tt, extracted, at the trim the circuit chooses | met |
+| output noise, 1 kHz to 1 MHz | ≤ 100 µVrms | 97.4 µVrms worst (fast_hot), 80.6 at tt, extracted | met |
+| phase margin, slave op-amps | ≥ 55° | 69.1° worst (OA2, fast_hot), extracted | met |
+| phase margin, slave CMFB loops | ≥ 45° | 55.6° worst (OA2, fast_hot), extracted | met |
+| phase margin, master integrator | ≥ 55° | 96.4° worst | met |
+| master overshoot after a code step | ≤ 15 % | 4.15 % worst (fast_cold), at the circuit's trim; 5.66 % one trim lower | met |
+| start-up from en, every node at 0 V | ≤ 20 µs | 0.98 µs worst | met |
+| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | σ 1.76 mV, mean +0.35 mV, all 30 samples run | open |
 | model yield and agreement | ≥ 99 %, ≤ 2 % | the model is not built | open |
 | logic bench failures, unknown outputs at reset | 0, 0 | 0, 0 (Icarus, `make logic-figures`) | met |
-| routed `cal_ctrl`: violations, slack slow/fast with 5 % derate | 0, ≥ 0 | 0; setup 298.6/299.3 ns, hold 0.55/0.11 ns (`make flow-figures`) | met |
+| routed `cal_ctrl`: violations, slack slow/fast with 5 % derate | 0, ≥ 0 | 0; setup 298.5/299.3 ns, hold 0.57/0.12 ns (`make flow-figures`) | met |
+| slave_core layout (`signoff run signoff/slave_core.toml`) | DRC 0, LVS match | 0 errors, match, 109,940 µm², SIGNOFF PASS | met |
 
-At every corner the coarse search picks a trim 1 to 3 steps below the rule that the thd, noise,
-stability and master benches use (tt 5 against 7.9), so rho at lock is 0.25 to 0.29 rather than 0.15.
-The calibration bench prints both (`trim`, `trim_rule`), and the item stands in `signoff/pending`.
+The calibration bench also prints the fitted shape of the slave after calibration: `q_fit` 0.7074 to
+0.7120 and `f0_fit_khz` 197.5 to 202.8 at the four corners that run to their end (extracted). At each
+of them the coarse search chose the rule's nearest trim step (`trim` against `trim_rule`: 8/7.91,
+2/2.44, 15/14.95, 14/13.86), so thd, noise, stability and master, which take that step, run at the
+trim the circuit chooses.
 
-The detectors freeze both holds 0.5 µs before the comparator's strobe, and the logic releases them
-1.76 to 2.42 µs after the slave output's peak for every tone phase. The detection sweep
-(`make detection-sweep`, nominal devices, table in `doc/detection_sweep.rst`) puts the trip point within
--0.03 to +0.09 % of amplitude over those releases at tt, -0.41 to -0.72 % at slow_cold and -1.3 to
--3.0 % at fast_hot.
+Runs outside CI, each a make target with its results in `doc/`: the detection sweep
+(`doc/detection_sweep.rst`), the detector and preamp gains (`doc/notes_detection.rst`), the crossings
+(`doc/crossings.rst`), the tone-phase run (`doc/tone_phase_run.rst`) and the drift run
+(`doc/drift_run.rst`). Open items among them are listed in `signoff/pending`.
 
-`doc/response_tt.png` (the slave's response after calibration) and `doc/calibration_tt.png` (vtune,
-codes and ready from en) are drawn by `doc/plots.py` from the separate tt run of the calibration bench.
+`doc/response_tt.png` and `doc/calibration_tt.png` are drawn by `doc/plots.py` from an earlier tt run
+of the calibration bench (schematic core, before the coarse-search and shape changes), and
+`doc/slave_core_layout.png` by `layout/plot.py`.
 
-Benchmarks (recorded, not gated): the whole-circuit transient from en to 302 µs took 27.2 to 29.4 CPU
-minutes a corner in the sign-off run (printed as `transient_cpu_min`; 24.4 at tt when run alone), against
-a goal of 10. The whole `.ci/run` on 8 cores took 30.3 minutes (1817 s) from a clean clone with an empty
-HOME, against a goal of 30; its spec check alone took 29.6 minutes.
+Benchmarks (recorded, not gated): the whole-circuit transient from en to 302 µs took 39.8 to 45.6
+CPU minutes a corner in the local sign-off run with the extracted core, against a goal of 10. The
+CI time of the clean-clone run is given in the project's history of CI runs.
 
 ## Pins
 
@@ -117,5 +121,7 @@ make check
 | `measure/` | corner and THD measurement code, with tests in `tests/` |
 | `gmid/` | the sg13_lv sweep and the gm/ID tables it writes |
 | `flow/` | OpenROAD flow settings for `cal_ctrl` |
+| `layout/` | the gdstk script of `slave_core` and its picture |
+| `runs/` | configurations and scripts of the runs outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes, the design review and the block descriptions |
