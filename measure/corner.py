@@ -18,12 +18,9 @@ def _clean(values, name):
     return array
 
 
-def corner_hz(frequencies, magnitudes, drop_db=3.0103):
-    """Frequency where the magnitude first falls drop_db below its value at the lowest frequency.
-
-    The lowest frequency must lie well below the corner, since it stands for the DC gain. The crossing
-    is interpolated linearly in dB against log frequency.
-    """
+def response(frequencies, magnitudes):
+    """A magnitude response as two float arrays, checked for equal length, rising positive frequencies
+    and positive magnitudes."""
     frequencies = _clean(frequencies, "frequencies")
     magnitudes = _clean(magnitudes, "magnitudes")
     if frequencies.size != magnitudes.size:
@@ -32,6 +29,16 @@ def corner_hz(frequencies, magnitudes, drop_db=3.0103):
         raise MeasurementError("frequencies must be positive and rising")
     if np.any(magnitudes <= 0):
         raise MeasurementError("magnitudes must be positive")
+    return frequencies, magnitudes
+
+
+def corner_hz(frequencies, magnitudes, drop_db=3.0103):
+    """Frequency where the magnitude first falls drop_db below its value at the lowest frequency.
+
+    The lowest frequency must lie well below the corner, since it stands for the DC gain. The crossing
+    is interpolated linearly in dB against log frequency.
+    """
+    frequencies, magnitudes = response(frequencies, magnitudes)
     level = 20 * np.log10(magnitudes)
     target = level[0] - drop_db
     below = np.nonzero(level <= target)[0]

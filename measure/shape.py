@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from measure.corner import MeasurementError, _clean
+from measure.corner import MeasurementError, response
 
 
 def lowpass_magnitude(frequencies, f0, q, gain):
@@ -17,14 +17,7 @@ def fit_lowpass(frequencies, magnitudes, top=None):
     Only points up to `top` are used (by default twice the -3 dB corner), so the op-amps' poles and
     zeros far above the passband do not pull the fit.
     """
-    frequencies = _clean(frequencies, "frequencies")
-    magnitudes = _clean(magnitudes, "magnitudes")
-    if frequencies.size != magnitudes.size:
-        raise MeasurementError("frequencies and magnitudes differ in length")
-    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise MeasurementError("frequencies must be positive and rising")
-    if np.any(magnitudes <= 0):
-        raise MeasurementError("magnitudes must be positive")
+    frequencies, magnitudes = response(frequencies, magnitudes)
 
     level = 20 * np.log10(magnitudes)
     if top is None:
