@@ -72,7 +72,9 @@ of the calibration bench (schematic core, before the coarse-search and shape cha
 
 Benchmarks (recorded, not gated): the whole-circuit transient from en to 302 µs took 39.8 to 45.6
 CPU minutes a corner in the local sign-off run with the extracted core, against a goal of 10. The
-CI time of the clean-clone run is given in the project's history of CI runs.
+whole `.ci/run` of d331d2d on 8 cores took 54.7 minutes (3280 s) from a clean clone with an empty
+HOME, against a goal of 30; its spec check alone took 51.1 minutes, and it gave the same offset
+(sigma 1.758 mV) and the same slow_cold stop as the local run.
 
 ## Pins
 
