@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.spicerun import ROOT, includes, run, signoff_files, values  # noqa: E402
+from benches.trimrule import MIM_10PF, shorts  # noqa: E402
 from measure.corner import MeasurementError, corner_error_pct, corner_hz, first_rise, window_average  # noqa: E402
 from measure.shape import fit_lowpass  # noqa: E402
 
@@ -23,7 +24,6 @@ TONE_DELAY = float(os.environ.get("SIGNOFF_TONE_DELAY_US", "0")) * 1e-6
 HOLD_RUN = 200e-6
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
-MIM_10PF = "\n".join(f"xcp{index} cpa 0 cap_cmim w=25.77u l=25.77u" for index in range(10))
 
 
 def columns(path, count):
@@ -92,7 +92,7 @@ rusage totiter
 
 def held(folder, header, netlist, vdd, code, trim):
     """vtune that the master settles to with the bank and trim held, as after ready."""
-    shorts = [vdd if not (trim >> bit) & 1 else 0 for bit in range(4)]
+    levels = shorts(trim, vdd)
     bank = [vdd if (code >> bit) & 1 else 0 for bit in range(5)]
     text = f"""* leewaytune master and slave with the codes held
 {includes(header, netlist, PARENTS)}
@@ -112,10 +112,10 @@ vrst rst 0 pwl(0 {vdd} 5.5u {vdd} 5.502u 0)
 vrstb rstb 0 pwl(0 0 5.5u 0 5.502u {vdd})
 vlock lock 0 pwl(0 0 6.5u 0 6.502u {vdd})
 vbyp byp 0 0
-vsh0 sh0 0 {shorts[0]}
-vsh1 sh1 0 {shorts[1]}
-vsh2 sh2 0 {shorts[2]}
-vsh3 sh3 0 {shorts[3]}
+vsh0 sh0 0 {levels[0]}
+vsh1 sh1 0 {levels[1]}
+vsh2 sh2 0 {levels[2]}
+vsh3 sh3 0 {levels[3]}
 vb0 b0 0 {bank[0]}
 vb1 b1 0 {bank[1]}
 vb2 b2 0 {bank[2]}
@@ -153,7 +153,7 @@ meas tran tune_late avg v(vtune) from={HOLD_RUN - 20 * CLOCK} to={HOLD_RUN}
 
 
 def ac(folder, header, netlist, vdd, vtune, trim):
-    shorts = [vdd if not (trim >> bit) & 1 else 0 for bit in range(4)]
+    levels = shorts(trim, vdd)
     text = f"""* leewaytune slave response at the calibrated tune
 {includes(header, netlist, PARENTS)}
 
@@ -163,10 +163,10 @@ ven en 0 {vdd}
 venb enb 0 0
 xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux pdlevel vdd 0 bias
 vtune vtune 0 {vtune}
-vsh0 sh0 0 {shorts[0]}
-vsh1 sh1 0 {shorts[1]}
-vsh2 sh2 0 {shorts[2]}
-vsh3 sh3 0 {shorts[3]}
+vsh0 sh0 0 {levels[0]}
+vsh1 sh1 0 {levels[1]}
+vsh2 sh2 0 {levels[2]}
+vsh3 sh3 0 {levels[3]}
 vmux mux 0 0
 vmuxb muxb 0 {vdd}
 
