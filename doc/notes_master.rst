@@ -280,3 +280,18 @@ threshold against the rule and the replica's error against the switched
 capacitor after lock at code 16, and then their mean and sigma. It has not
 been run yet, so no figure exists.
 
+
+slow_cold stopped at a clock edge
+---------------------------------
+
+The whole circuit at slow_cold stopped with a time step too small, 7 ns after
+a falling clock edge (27.0 us into the calibration deck, 59.0 us with 1 pF on
+the bias pin). ngspice blamed ``ibias``, but a dump of every node over the last
+steps showed the non-overlap clock's delay leg instead. Its RC ramp crossed the
+switching point of a standard-cell buffer, whose inner node carries no
+capacitor, and Newton lost that node. The comparator's delay line had met the
+same trap. Each leg now drives an inverter of our own with 10 fF on its
+output, followed by a standard-cell inverter. The short slow_cold deck then ran
+past 40 us (hand run of the calibration deck at slow_cold, schematic blocks with
+the extracted core), and the master bench at slow_cold still gives 2.8 %
+overshoot.
