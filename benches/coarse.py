@@ -40,7 +40,7 @@ BIAS = """vsupply vdd 0 {vdd}
 iref 0 ibias 10u
 ven en 0 {vdd}
 venb enb 0 0
-xbias ibias en enb vdd vcm vref vtop ib1 ib2 ibint ibfol ibbt ibbr ib3 ibpdr ibcmp ibaux vdd 0 bias
+xbias ibias en enb vdd vcm vref vtop ib1 ib2 ibint ibfol ibbt ibbr ib3 ibpdr ibcmp ibaux pdlevel vdd 0 bias
 rload1 vdd ibpdr 20k
 rload2 vdd ibcmp 20k
 rload4 vdd ib1 20k

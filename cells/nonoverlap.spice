@@ -12,21 +12,12 @@ xn2 n2 clkd d1 vdd vss sg13g2_nor2_1
 * delay legs
 * A kit delay cell gives only 0.4 ns, so each leg is an RC of 28 kOhm and 0.25 pF (about 5 ns to
 * the buffer threshold), which with the gates makes the 10 ns gap.
-* The ramp meets our own inverter with a capacitor on its output. Into a standard-cell
-* buffer, whose inner node has no capacitor, it stopped the slow_cold transient with a
-* time step too small as the ramp crossed the switching point.
 xr1 n1 b1 vss rppd w=0.5u l=53u
 xc1 b1 vss cap_cmim w=12.9u l=12.9u
-xdn1 e1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdp1 e1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-ce1 e1 vss 10f
-xdb1 d1 e1 vdd vss sg13g2_inv_1
+xdb1 d1 b1 vdd vss sg13g2_buf_1
 xr2 n2 b2 vss rppd w=0.5u l=53u
 xc2 b2 vss cap_cmim w=12.9u l=12.9u
-xdn2 e2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xdp2 e2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-ce2 e2 vss 10f
-xdb2 d2 e2 vdd vss sg13g2_inv_1
+xdb2 d2 b2 vdd vss sg13g2_buf_1
 
 * output drivers
 * Each phase drives about twenty switch gates in the master and bank.

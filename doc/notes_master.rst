@@ -284,14 +284,21 @@ been run yet, so no figure exists.
 slow_cold stopped at a clock edge
 ---------------------------------
 
-The whole circuit at slow_cold stopped with a time step too small, 7 ns after
-a falling clock edge (27.0 us into the calibration deck, 59.0 us with 1 pF on
-the bias pin). ngspice blamed ``ibias``, but a dump of every node over the last
-steps showed the non-overlap clock's delay leg instead. Its RC ramp crossed the
-switching point of a standard-cell buffer, whose inner node carries no
-capacitor, and Newton lost that node. The comparator's delay line had met the
-same trap. Each leg now drives an inverter of our own with 10 fF on its
-output, followed by a standard-cell inverter. The short slow_cold deck then ran
-past 40 us (hand run of the calibration deck at slow_cold, schematic blocks with
-the extracted core), and the master bench at slow_cold still gives 2.8 %
-overshoot.
+The whole circuit at slow_cold stops with a time step too small, 7 ns after a
+falling clock edge (27.0 us into the calibration deck, 59.0 us with 1 pF on the
+bias pin). ngspice blames ``ibias``, but a dump of every node over the last
+steps of the 27 us stop shows the non-overlap clock's delay leg instead. Its RC
+ramp crosses the switching point of a standard-cell buffer, whose inner node
+carries no capacitor, and Newton loses that node. The comparator's delay line
+met the same trap.
+
+We tried the comparator's cure: each leg into an inverter of our own with
+10 fF on its output, then a standard-cell inverter. With it the slow_cold
+calibration ran to its end (``signoff sim signoff/leewaytune.toml calibration
+--corner slow_cold``, extracted core): -0.341 %, code 20, trim 3 against a
+trim_rule of 3.143, q_fit 0.7114, ready at 283.5 us, 376.2 uA, 36.8 CPU
+minutes. The master bench at slow_cold still gave 2.8 % overshoot. The tt
+calibration with the same cell, however, stopped with a time step too small at
+70.16 us, 160 ns after a falling clock edge (cause unrecorded), where the cell
+as committed runs to its end. The cell was therefore put back, and the tt stop
+is still to be found before the leg change can be taken.

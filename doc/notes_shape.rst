@@ -79,3 +79,22 @@ fast_cold, ``signoff sim`` thd, schematic). The bank code that matches the
 master to the slave rises by about 5 codes: with the code and trim held at
 the old tt result (14 and 5) the corner is -3.24 % (``calibration`` at tt
 with ``--at hold_code=14 --at hold_trim=5``, schematic).
+
+THD at the top of the rho band
+------------------------------
+
+After drift the master can ask for more of the triode share than the
+calibration left, so ``make thd-band-top`` runs the thd bench one and two trim
+steps below the circuit's step at every corner (``signoff sim
+signoff/leewaytune.toml thd --at trim_offset=1,2``, extracted core, tune voltage
+held). Every case meets -60 dB, and two miss the -70 dB stretch row.
+
+==========  ==========  ==========  ==========  ==========
+Corner      One step    rho         Two steps   rho
+==========  ==========  ==========  ==========  ==========
+tt          -78.88 dB   0.166       -74.19 dB   0.198
+slow_cold   -71.05 dB   0.179       -64.21 dB   0.222
+slow_hot    -77.11 dB   0.187       -74.88 dB   0.225
+fast_cold   -73.82 dB   0.162       -68.44 dB   0.189
+fast_hot    -81.65 dB   0.158       -80.63 dB   0.184
+==========  ==========  ==========  ==========  ==========
