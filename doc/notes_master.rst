@@ -300,5 +300,10 @@ trim_rule of 3.143, q_fit 0.7114, ready at 283.5 us, 376.2 uA, 36.8 CPU
 minutes. The master bench at slow_cold still gave 2.8 % overshoot. The tt
 calibration with the same cell, however, stopped with a time step too small at
 70.16 us, 160 ns after a falling clock edge (cause unrecorded), where the cell
-as committed runs to its end. The cell was therefore put back, and the tt stop
-is still to be found before the leg change can be taken.
+as committed runs to its end. A dump of every node there shows the aux
+comparator's delay line: its slow ramp had just switched our own inverter, and
+the inverter's output (``late``, 0.05 to 0.42 V over the last steps) was
+crossing the switching point of the standard-cell inverter that makes
+``clkd``. So the trap is not cured by one more inverter of our own, and the
+cell was put back. Both delay lines need an edge that crosses the standard
+cell's threshold fast before the leg change can be taken.
