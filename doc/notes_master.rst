@@ -277,8 +277,10 @@ Master mismatch run
 ``make master-mismatch`` runs the master alone at tt with ten fixed seeds
 (1 to 10, the kit's mismatch sections). For each seed it prints the coarse
 threshold against the rule and the replica's error against the switched
-capacitor after lock at code 16, and then their mean and sigma. It has not
-been run yet, so no figure exists.
+capacitor after lock at code 16, and then their mean and sigma. Its one run
+failed at every seed, because the shared bias lines in ``benches/coarse.py``
+still lacked the bias block's ``pdlevel`` port. The port is now in place, but
+the run has not been repeated, so no figure exists.
 
 
 slow_cold stopped at a clock edge
