@@ -12,7 +12,7 @@
 
 module cal_ctrl #(
   parameter int COARSE_CODE = 13,
-  parameter int RELEASE_HALVES = 5
+  parameter int RELEASE_HALVES = 6
 ) (
   input  logic       clk,
   input  logic       en,
@@ -32,7 +32,9 @@ module cal_ctrl #(
   output logic       pd_acq,
   output logic       strobe,
   output logic       astrobe,
-  output logic       cal_on
+  output logic       cal_on,
+  output logic       latch,
+  output logic       alatch
 );
 
   // Phase boundaries in clock cycles from the release of reset. The tone
@@ -90,10 +92,11 @@ module cal_ctrl #(
   //
   // The release comes RELEASE_HALVES half cycles after the edge of the last
   // slot of a run of three, and half a cycle later after a run of two. Its
-  // half-cycle slot in the tone period is release_half. The aux latch decides
-  // on the tone as it was 0.12 to 0.2 us after its strobe edge, so with the
-  // default of 2.5 us every release falls 1.75 to 2.43 us after the output
-  // peak, and a shorter offset would leave the window on the other side.
+  // half-cycle slot in the tone period is release_half. The aux latch clock
+  // rises half a cycle into each slot and the latch decides on the tone as it
+  // was 50 to 150 ns after that, so with the default of 3.0 us every release
+  // falls 1.81 to 2.49 us after the output peak. Half a cycle less or more
+  // would leave the window.
   logic [9:0] tone_sign;
   logic [4:0] first_period, second_period, both_positive;
   logic [3:0] release_half_found, release_half;
@@ -272,26 +275,30 @@ module cal_ctrl #(
 
   assign int_rst = reset_rise & !coarse_release;
 
-  // Peak detectors and main strobe
+  // Peak detectors and main comparator clocks
   // Each signal is made on the rising edge, and for an odd release_half it is
   // taken from a falling-edge copy half a cycle later. late is static from
   // cycle 70 on, while all these flops rest, so the select cannot glitch.
-  // The strobe is high for the half cycle that starts half a cycle after the
-  // freeze, from an AND of its two flops in which only one input moves at a
-  // time.
+  // The strobe enables the preamp for the whole cycle that starts half a cycle
+  // after the freeze. The latch clock rises half a cycle later, on a settled
+  // preamp, and falls with the strobe. It is the AND of a rising-edge flop
+  // and the strobe's falling-edge flop, which never move at the same edge.
   logic acquire_rise, acquire_fall;
   logic hold_rise, hold_fall;
   logic strobe_rise, strobe_fall;
+  logic latch_rise;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       acquire_rise <= 1'b0;
       hold_rise <= 1'b0;
       strobe_rise <= 1'b0;
+      latch_rise <= 1'b0;
     end else begin
       acquire_rise <= fine_window && fine_tick < ACQUIRE;
       hold_rise <= fine_window && fine_tick < READ;
       strobe_rise <= fine_window && fine_tick == ACQUIRE + 4'(late);
+      latch_rise <= fine_window && fine_tick == ACQUIRE + 1;
     end
 
   always_ff @(negedge clk or negedge rst_n)
@@ -307,27 +314,33 @@ module cal_ctrl #(
 
   assign pd_acq = late ? acquire_fall : acquire_rise;
   assign pd_rst = !(late ? hold_fall : hold_rise);
-  assign strobe = strobe_rise & (strobe_fall ^ late);
+  assign strobe = late ? strobe_rise : strobe_fall;
+  assign latch = latch_rise & strobe_fall;
 
-  // Aux comparator clock
-  // astrobe is high for the first half of its cycle only, so that the ten
-  // consecutive tone samples each get a rising edge. A rising-edge flop
-  // toggles and a falling-edge flop follows it half a cycle later, and their
-  // XOR changes one input at a time, so it cannot glitch.
+  // Aux comparator clocks
+  // astrobe enables the preamp for whole cycles, and it stays high through
+  // the ten tone samples. alatch is high for the second half of each of its
+  // cycles, so every sample gets its own rising edge. A falling-edge flop
+  // toggles in each astrobe cycle and a rising-edge flop follows it half a
+  // cycle later, and their XOR changes one input at a time.
   logic astrobe_next;
-  logic astrobe_rise, astrobe_fall;
+  logic alatch_fall, alatch_rise;
 
   assign astrobe_next = (coarse && coarse_tick == COARSE_STEP - 1) ||
                         (cycle_next >= TONE_START && cycle_next < TONE_START + 10);
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) astrobe_rise <= 1'b0;
-    else        astrobe_rise <= astrobe_rise ^ astrobe_next;
+    if (!rst_n) astrobe <= 1'b0;
+    else        astrobe <= astrobe_next;
 
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) astrobe_fall <= 1'b0;
-    else        astrobe_fall <= astrobe_rise;
+    if (!rst_n) alatch_fall <= 1'b0;
+    else        alatch_fall <= alatch_fall ^ astrobe;
 
-  assign astrobe = astrobe_rise ^ astrobe_fall;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) alatch_rise <= 1'b0;
+    else        alatch_rise <= alatch_fall;
+
+  assign alatch = alatch_fall ^ alatch_rise;
 
 endmodule

@@ -32,11 +32,11 @@ module tb_cal_ctrl;
 
   // The release comes this many half cycles after the edge of the last of
   // three positive tone samples
-  localparam int RELEASE_HALVES = 5;
+  localparam int RELEASE_HALVES = 6;
 
   // cmp carries the decision only in this span after the strobe rises, in ns,
   // and the opposite outside it, so that a read at the wrong time shows
-  localparam real CMP_FROM = 450.0;
+  localparam real CMP_FROM = 600.0;
   localparam real CMP_TO = 1050.0;
 
   // Sources of the aux answers in the lock phase
@@ -51,7 +51,7 @@ module tb_cal_ctrl;
   logic aux = 1'b0;
   logic [4:0] code;
   logic [3:0] trim;
-  logic half, cref, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on;
+  logic half, cref, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on, latch, alatch;
 
   cal_ctrl dut (.*);
 
@@ -60,7 +60,7 @@ module tb_cal_ctrl;
   // Model state
   real trim_true, code_true;
   real tone_zero;
-  real aux_delay = 148.0;
+  real aux_delay = 100.0;
   int aux_mode;
   logic [9:0] aux_pattern;
   int unsigned zone_seed;
@@ -104,10 +104,11 @@ module tb_cal_ctrl;
   // Record of every half cycle, taken 100 ns after its edge
   logic [4:0] rec_code [0:LAST_HALF];
   logic [3:0] rec_trim [0:LAST_HALF];
-  logic [12:0] rec_flags [0:LAST_HALF];
+  logic [14:0] rec_flags [0:LAST_HALF];
 
-  function automatic logic [12:0] flags_now();
-    return {half, cref, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on};
+  function automatic logic [14:0] flags_now();
+    return {half, cref, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on, latch,
+            alatch};
   endfunction
 
   task automatic record(input int h);
@@ -153,13 +154,19 @@ module tb_cal_ctrl;
   // Aux comparator
   // In the coarse search it signs the integrator after the open-loop
   // transfer, poly against the switched-capacitor target. In lock it signs
-  // tonep - tonen as it was aux_delay after the strobe edge.
-  int astrobe_edges;
+  // tonep - tonen as it was aux_delay after the latch clock rises. Every latch
+  // edge needs a preamp that has been on for half a cycle.
+  int alatch_edges;
+  real astrobe_time;
 
-  always @(posedge astrobe) begin
+  always @(posedge astrobe) astrobe_time = $realtime;
+
+  always @(posedge alatch) begin
     real poly_pct, target_pct, sampled;
     bit answer;
-    astrobe_edges++;
+    alatch_edges++;
+    check(astrobe === 1'b1 && $realtime - astrobe_time >= 499.0,
+          $sformatf("aux latch clock %.0f ns after the preamp enable, cycle %0d", $realtime - astrobe_time, cycle));
     if (!aux_sel) begin
       check(byp && cref && half && code == COARSE_CODE && !lock && !int_rst,
             $sformatf("bank and master state at coarse strobe, cycle %0d", cycle));
@@ -214,8 +221,21 @@ module tb_cal_ctrl;
   end
 
   always @(negedge strobe)
-    if (en) check(magnitude($realtime - strobe_time - 500.0) < 0.5,
+    if (en) check(magnitude($realtime - strobe_time - 1000.0) < 0.5,
                   $sformatf("strobe high for %.0f ns", $realtime - strobe_time));
+
+  // The main latch clock is the second half of the strobe
+  int latch_edges;
+
+  always @(posedge latch) begin
+    latch_edges++;
+    check(magnitude($realtime - strobe_time - 500.0) < 0.5,
+          $sformatf("latch rises %.0f ns after the strobe", $realtime - strobe_time));
+  end
+
+  always @(negedge latch)
+    if (en) check(magnitude($realtime - strobe_time - 1000.0) < 0.5,
+                  $sformatf("latch falls %.0f ns after the strobe", $realtime - strobe_time));
 
   // Main comparator
   // Its answer is right only after a proper acquisition inside the release
@@ -313,8 +333,9 @@ module tb_cal_ctrl;
   int decided_at [0:4];
 
   // Expected flags of one half cycle, in the order of flags_now
-  function automatic logic [12:0] expected_flags(input int h, input bit phase_found);
+  function automatic logic [14:0] expected_flags(input int h, input bit phase_found);
     bit x_half, x_cref, x_ready, x_mux, x_byp, x_int_rst, x_lock, x_aux_sel, x_pd_rst, x_pd_acq, x_strobe, x_astrobe, x_cal_on;
+    bit x_latch, x_alatch;
     bit coarse;
     int c;
     c = h / 2;
@@ -328,17 +349,21 @@ module tb_cal_ctrl;
     x_int_rst = c < 10 || (coarse && (c - 10) % 10 == 0 && h % 2 == 0) || c == 50;
     x_lock = c > 50 || (coarse && (c - 10) % 10 >= 1 && (c - 10) % 10 <= 8);
     x_aux_sel = c >= 50;
-    x_astrobe = h % 2 == 0 && ((coarse && (c - 10) % 10 == 9) || (c >= 60 && c < 70));
+    x_astrobe = (coarse && (c - 10) % 10 == 9) || (c >= 60 && c < 70);
+    x_alatch = x_astrobe && h % 2 == 1;
     x_pd_rst = 1'b1;
     x_pd_acq = 1'b0;
     x_strobe = 1'b0;
+    x_latch = 1'b0;
     if (phase_found)
       for (int b = 0; b < 5; b++) begin
         if (h >= release_at[b] && h < release_at[b] + 24) x_pd_rst = 1'b0;
         if (h >= release_at[b] && h < release_at[b] + 20) x_pd_acq = 1'b1;
-        if (h == release_at[b] + 21) x_strobe = 1'b1;
+        if (h == release_at[b] + 21 || h == release_at[b] + 22) x_strobe = 1'b1;
+        if (h == release_at[b] + 22) x_latch = 1'b1;
       end
-    return {x_half, x_cref, x_ready, x_mux, x_byp, x_int_rst, x_lock, x_aux_sel, x_pd_rst, x_pd_acq, x_strobe, x_astrobe, x_cal_on};
+    return {x_half, x_cref, x_ready, x_mux, x_byp, x_int_rst, x_lock, x_aux_sel, x_pd_rst, x_pd_acq, x_strobe, x_astrobe, x_cal_on,
+            x_latch, x_alatch};
   endfunction
 
   // Expected bank code of one half cycle
@@ -370,14 +395,16 @@ module tb_cal_ctrl;
       9: return "pd_acq";
       10: return "strobe";
       11: return "astrobe";
-      default: return "cal_on";
+      12: return "cal_on";
+      13: return "latch";
+      default: return "alatch";
     endcase
   endfunction
 
   // Reset values, checked right after en falls
   task automatic check_reset_state(input string where);
     #1;
-    check(code == 16 && trim == 8 && flags_now() == 13'b0101110010001,
+    check(code == 16 && trim == 8 && flags_now() == 15'b010111001000100,
           $sformatf("outputs not at reset values %s", where));
   endtask
 
@@ -392,23 +419,25 @@ module tb_cal_ctrl;
                            input real phase_deg, input logic [9:0] pattern = '0, input bit want_phase = 1'b1);
     bit phase_found, rtl_found;
     int slot;
-    logic [12:0] want;
-    bit flag_bad [13];
+    logic [14:0] want;
+    bit flag_bad [15];
     bit bad;
     int ready_half, trial;
     logic [3:0] trim_seen;
     logic [4:0] code_seen;
 
     case_name = name;
-    for (int k = 0; k < 13; k++) flag_bad[k] = 1'b0;
+    for (int k = 0; k < 15; k++) flag_bad[k] = 1'b0;
     trim_true = trim_model;
     code_true = code_model;
     aux_mode = mode;
     aux_pattern = pattern;
     tone_samples = 0;
     aux_given = 'x;
-    astrobe_edges = 0;
+    alatch_edges = 0;
     strobe_edges = 0;
+    latch_edges = 0;
+    astrobe_time = -1.0e9;
     release_time = -1.0e9;
     acquire_time = -1.0e9;
     freeze_time = -1.0e9;
@@ -441,14 +470,14 @@ module tb_cal_ctrl;
     // Sequence, half cycle by half cycle
     for (int h = 0; h <= LAST_HALF; h++) begin
       want = expected_flags(h, phase_found);
-      for (int k = 0; k < 13; k++)
-        if (rec_flags[h][12 - k] !== want[12 - k]) begin
+      for (int k = 0; k < 15; k++)
+        if (rec_flags[h][14 - k] !== want[14 - k]) begin
           if (!flag_bad[k]) $display("  %s: %s is %b in cycle %0d.%0d, expected %b", name, flag_name(k),
-                                     rec_flags[h][12 - k], h / 2, 5 * (h % 2), want[12 - k]);
+                                     rec_flags[h][14 - k], h / 2, 5 * (h % 2), want[14 - k]);
           flag_bad[k] = 1'b1;
         end
     end
-    for (int k = 0; k < 13; k++) check(!flag_bad[k], {flag_name(k), " sequence"});
+    for (int k = 0; k < 15; k++) check(!flag_bad[k], {flag_name(k), " sequence"});
 
     // Coarse trial bits and the bank outside the fine search
     bad = 1'b0;
@@ -479,11 +508,12 @@ module tb_cal_ctrl;
     end
 
     // Each comparator decision needs its own rising edge
-    check(astrobe_edges == 14, $sformatf("%0d aux strobes, expected 14", astrobe_edges));
+    check(alatch_edges == 14, $sformatf("%0d aux latch clocks, expected 14", alatch_edges));
     check(strobe_edges == (phase_found ? 5 : 0), $sformatf("%0d main strobes", strobe_edges));
+    check(latch_edges == strobe_edges, $sformatf("%0d main latch clocks for %0d strobes", latch_edges, strobe_edges));
 
     // Results
-    rtl_found = rec_flags[2 * READY_CYCLE][10] === 1'b1;
+    rtl_found = rec_flags[2 * READY_CYCLE][12] === 1'b1;
     check(rtl_found == phase_found, phase_found ? "phase lost" : "phase taken from no tone");
     if (trim != nearest_trim(trim_model) && trim == floor_trim(trim_model)) begin
       rounding_misses++;
@@ -496,10 +526,10 @@ module tb_cal_ctrl;
             $sformatf("code %0d, expected %0d for %.2f", code, floor_code(code_model), code_model));
       check(code[0] === !answers[4] && decided_at[4] < 2 * READY_CYCLE, "LSB decision not taken before ready");
       ready_half = -1;
-      for (int h = LAST_HALF; h >= 0; h--) if (rec_flags[h][10] === 1'b1) ready_half = h;
+      for (int h = LAST_HALF; h >= 0; h--) if (rec_flags[h][12] === 1'b1) ready_half = h;
       check(ready_half == 2 * READY_CYCLE, $sformatf("ready in half cycle %0d", ready_half));
       check(cycle0_time + PERIOD * READY_CYCLE - en_rise_time < 300000.0, "ready within 300 us of en");
-      check(ready && half && !strobe && pd_rst && !pd_acq && lock, "state held after ready");
+      check(ready && half && !strobe && !latch && pd_rst && !pd_acq && lock, "state held after ready");
     end else begin
       check(code == 16 && !ready && !half && !mux && !cal_on, "no tone leaves code 16, ready low, mux and cal_on 0");
     end
@@ -600,8 +630,8 @@ module tb_cal_ctrl;
     calibrate("after en low in the fine search", 2.7, 26.9, AUX_TONE, 295.0);
 
     // Tone phase sweeps at both ends of the aux latch delay
-    sweep(120.0, 32'd1201);
-    sweep(200.0, 32'd2003);
+    sweep(50.0, 32'd1201);
+    sweep(150.0, 32'd2003);
 
     $display("coarse_rounding_misses = %0d", rounding_misses);
     $display("late_releases = %0d", late_releases);

@@ -10,7 +10,7 @@ module tb_cal_ctrl_reset;
   logic aux = 1'b0;
   logic [4:0] code;
   logic [3:0] trim;
-  logic half, cref, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on;
+  logic half, cref, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on, latch, alatch;
 
   cal_ctrl dut (.*);
 
@@ -19,19 +19,20 @@ module tb_cal_ctrl_reset;
   // Comparators answer at random from a fixed seed
   int unsigned seed = 32'd20211;
 
-  always @(posedge strobe) cmp <= $urandom(seed) % 2;
-  always @(posedge astrobe) aux <= $urandom(seed) % 2;
+  always @(posedge latch) cmp <= $urandom(seed) % 2;
+  always @(posedge alatch) aux <= $urandom(seed) % 2;
 
   // Watch every output bit
-  logic [21:0] outputs;
-  logic [21:0] seen_unknown = '0;
+  logic [23:0] outputs;
+  logic [23:0] seen_unknown = '0;
   bit watching = 1'b0;
 
-  assign outputs = {code, half, cref, trim, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on};
+  assign outputs = {code, half, cref, trim, ready, mux, byp, int_rst, lock, aux_sel, pd_rst, pd_acq, strobe, astrobe, cal_on, latch,
+                   alatch};
 
   task automatic look();
     if (watching)
-      for (int i = 0; i < 22; i++)
+      for (int i = 0; i < 24; i++)
         if ($isunknown(outputs[i])) seen_unknown[i] = 1'b1;
   endtask
 
