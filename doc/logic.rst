@@ -35,16 +35,23 @@ lock         out        1 runs the master's sample and hold (coarse integration,
 aux_sel      out        aux comparator input, 0 for integrator and ``vref``, 1 for the tone
 pd_rst       out        1 holds both peak detectors in reset
 pd_acq       out        1 lets both peak detectors acquire, 0 with ``pd_rst`` 0 freezes them
-strobe       out        main comparator clock
-astrobe      out        aux comparator clock
+strobe       out        main comparator preamp enable
+astrobe      out        aux comparator preamp enable
 cal_on       out        1 biases the detectors and comparators
+latch        out        main comparator latch clock
+alatch       out        aux comparator latch clock
 ===========  =========  ==================================================================
 
 ``pd_acq`` follows ``pd_rst`` in the port list, which is also the order of the
-d_cosim output list. Both comparators decide on the rising edge of their clock
-and hold their output until the next rising edge. Most outputs change on the
-rising clock edge. ``pd_rst``, ``pd_acq`` and ``strobe`` sit on a half-clock
-grid, ``astrobe`` falls mid-cycle and ``int_rst`` falls mid-cycle in the coarse
+d_cosim output list. Each comparator is a preamp and a StrongARM latch with
+two clock inputs. The preamp enable turns the preamp on, and the latch clock
+rises exactly half a clock (500 ns) later, so the latch fires on a settled
+preamp. The comparator itself has no RC delay. Both comparators decide on the
+rising edge of their latch clock and hold their output until the next one.
+
+Most outputs change on the rising clock edge. ``pd_rst``, ``pd_acq``,
+``strobe`` and ``latch`` sit on a half-clock grid, ``alatch`` is high in the
+second half of its cycles, and ``int_rst`` falls mid-cycle in the coarse
 search (see Half-cycle outputs).
 
 Sequence
@@ -61,7 +68,7 @@ start      0 to 9     ``mux`` 1, code 16, trim 8, ``byp`` 1, ``cref`` 1, ``int_r
 coarse     10 to 49   code 13 with ``half`` 1 and ``cref`` 1, ``byp`` 1, four trim steps of 10 cycles,
                       ``lock`` 1 in cycles 1 to 8 of each step
 lock       50 to 79   ``byp``, ``cref`` and ``half`` 0, code 16, ``int_rst`` 1 in cycle 50,
-                      ``lock`` 1 from cycle 51, ``aux_sel`` 1, ``astrobe`` in cycles 60 to 69
+                      ``lock`` 1 from cycle 51, ``aux_sel`` 1, ``astrobe`` 1 in cycles 60 to 69
 fine       80 to 281  five bank steps of 40 cycles, the last decision at cycle 281 at the latest
 done       from 282   ``half`` 1, ``ready`` 1, ``mux`` 0, ``cal_on`` 0, ``pd_rst`` 1, codes held,
                       ``lock`` stays 1
@@ -77,17 +84,17 @@ go on the falling edge, and the integrator then takes eight charge transfers
 integrator after each transfer, and it drops before the sample of cycle 9, so
 the hold keeps the value of the falling edge of cycle 8. The replica has then
 run for exactly eight clock periods against eight whole packets. ``astrobe``
-rises in cycle 9 and the aux comparator reads the frozen hold against a
-second hold that kept the integrator's reset level. If ``aux`` reads
-1 at the next edge the trial bit is cleared, and that edge also sets the next
-trial bit.
+is high for cycle 9, ``alatch`` rises half a cycle into it, and the aux
+comparator reads the frozen hold against a second hold that kept the
+integrator's reset level. If ``aux`` reads 1 at the next edge the trial bit is
+cleared, and that edge also sets the next trial bit.
 
 =============  ======================================================
 Cycle in step  Action
 =============  ======================================================
 0              trial bit set, ``int_rst`` 1 for the first half
 1 to 8         eight charge transfers, ``lock`` 1, hold sampled after each
-9              ``lock`` 0, ``astrobe`` 1, hold frozen
+9              ``lock`` 0, ``astrobe`` 1, ``alatch`` 1 for the second half
 next 0         ``aux`` read, 1 clears the trial bit
 =============  ======================================================
 
@@ -107,13 +114,14 @@ because the bank moves only in half-LSB steps.
 Tone phase
 ~~~~~~~~~~
 
-In lock, ``astrobe`` rises at the ten edges of cycles 60 to 69, two tone
-periods. Slot k of the tone is cycle 60 + k, and the same slot recurs at every
-cycle whose count is k modulo 5. The slave output lags the tone by 90° at f0,
-so its peak falls on the tone's falling zero crossing, and that crossing is
-what we look for. The aux comparator decides on the tone as it was d = 0.12 to
-0.2 us after the edge of its strobe, because its latch fires after an RC delay
-while the preamp still tracks (148 ns at tt, about 170 ns at -40 °C).
+In lock, ``astrobe`` is high from cycle 60 to the end of cycle 69, two tone
+periods, and ``alatch`` rises on the ten falling edges in between. Slot k of
+the tone is cycle 60 + k, and the same slot recurs at every cycle whose count
+is k modulo 5. The slave output lags the tone by 90° at f0, so its peak falls
+on the tone's falling zero crossing, and that crossing is what we look for.
+The aux comparator decides on the tone as it was d = 50 to 150 ns after
+``alatch`` rises (the preamp's lag plus the latch's decision time). The sample
+of a slot is therefore taken 0.55 to 0.65 us after the slot's rising edge.
 
 The tone is positive for half a period, 2.5 cycles, so each period shows a run
 of two or three positive slots, and the run's length tells us more than its
@@ -125,9 +133,9 @@ position alone:
   after that sample.
 
 Either way the crossing is known within half a cycle. The release is placed
-``RELEASE_HALVES`` (5) half cycles after the edge of slot L for a run of
+``RELEASE_HALVES`` (6) half cycles after the edge of slot L for a run of
 three, and one half cycle later for a run of two. In half cycles from the
-edge of slot 0 that is ``release_half`` = (2L + 5 + 1 for a run of two) modulo
+edge of slot 0 that is ``release_half`` = (2L + 6 + 1 for a run of two) modulo
 10, and every fine step releases in the same half-cycle slot.
 
 A sample within about 50 ns of a crossing can come out either way, and only
@@ -146,33 +154,34 @@ The logic then stops at cycle 80 with ``mux`` 0 and ``cal_on`` 0, code 16,
 ``half`` 0 and the trim it found, and ``ready`` stays low. The master keeps
 tracking, so the filter runs master-tuned and the fault shows as ``ready`` low.
 
-Here is a worked example with d = 0.15 us and the falling crossing 3.3 us after
-the edge of slot 0. The samples fall at 0.15, 1.15, 2.15, 3.15 and 4.15 us and
-the tone is positive from 0.8 to 3.3 us, so slots 1 to 3 read 1 in both
-periods (0 1 1 1 0). The run of three ends at slot 3, which gives
-``release_half`` = (6 + 5) modulo 10 = 1. The release therefore comes on the
-falling edge half a cycle into slot 0, 5.5 us after the edge of slot 0 and
-2.2 us after the output peak. In the fine steps this is cycle 25.5 of each
-step.
+Here is a worked example with d = 0.1 us and the falling crossing 3.3 us after
+the edge of slot 0. The samples fall at 0.6, 1.6, 2.6, 3.6 and 4.6 us and the
+tone is positive from 0.8 to 3.3 us, so slots 1 and 2 read 1 in both periods
+(0 1 1 0 0). The run of two ends at slot 2, which gives ``release_half`` =
+(4 + 6 + 1) modulo 10 = 1. The release therefore comes on the falling edge
+half a cycle into slot 0, 5.5 us after the edge of slot 0 and 2.2 us after the
+output peak. In the fine steps this is cycle 25.5 of each step.
 
-Had the crossing been at 3.17 us, the sample of slot 3 would have been 20 ns
+Had the crossing been at 3.62 us, the sample of slot 3 would have been 20 ns
 from it. If the first period read 0 1 1 1 0 and the second 0 1 1 0 0, the
 slots positive in both would be 0 1 1 0 0, a run of two ending at slot 2. That
-gives ``release_half`` = (4 + 5 + 1) modulo 10 = 0, a release 5.0 us after the
-edge of slot 0 and 1.83 us after the peak. If both periods had read slot 3 as
-1, the release would have come at 5.5 us, 2.33 us after the peak.
+gives ``release_half`` = 1 as before, a release 5.5 us after the edge of slot 0
+and 1.88 us after the peak. If both periods had read slot 3 as 1, the run of
+three would give ``release_half`` = (6 + 6) modulo 10 = 2 and a release at
+6.0 us, 2.38 us after the peak.
 
 The release delay after the output peak is 2.5 us - d - u, where u (0 to 0.5 us)
 is the place of the crossing within its half cycle. The random zone widens u by
-50 ns at both ends. With d from 0.12 to 0.2 us every release falls 1.75 to
-2.43 us after the peak. The wanted window, 1.5 to 2.25 us, is 0.75 us wide,
-while the half-cycle grid, the spread of d and the zone make 0.68 us, but the
-grid cannot move the range by less than 0.5 us. With ``RELEASE_HALVES`` = 5
-the range is centred 0.21 us late, and with 4 it would be 1.25 to 1.93 us,
-0.29 us early, so we keep 5. The detection sweep (the Detection sweep document) backs that choice: at tt the trip error stays within
--0.03 to +0.09 % from 1.75 to 2.5 us, against -0.47 % at 1.25 us, and at
-slow_cold it is -0.41 to -0.72 % over 1.75 to 2.5 us and -0.84 % at
-1.25 us.
+50 ns at both ends. With d from 50 to 150 ns every release falls 1.80 to
+2.50 us after the peak. The wanted window, 1.5 to 2.25 us, is 0.75 us wide,
+while the half-cycle grid, the spread of d and the zone make 0.7 us, but the
+grid cannot move the range by less than 0.5 us. With ``RELEASE_HALVES`` = 6
+the range is centred 0.27 us late. With 5 it would be 1.30 to 2.00 us, which
+leaves the 1.5 us end of the bench's window, and with 7 it would pass 2.5 us,
+so 6 is the only offset that fits. The detection sweep (the Detection sweep
+document) supports the late side: at tt the trip error stays within -0.03 to
++0.09 % from 1.75 to 2.5 us, against -0.47 % at 1.25 us, and at slow_cold it
+is -0.41 to -0.72 % over 1.75 to 2.5 us and -0.84 % at 1.25 us.
 
 Fine step
 ~~~~~~~~~
@@ -189,7 +198,8 @@ Event                                   Half cycle in step          Cycle in ste
 release (``pd_rst`` 0, ``pd_acq`` 1)    50 + r                      25.0 to 29.5
 freeze (``pd_acq`` 0)                   70 + r                      35.0 to 39.5
 ``strobe`` rises                        71 + r                      35.5 to 40.0
-``strobe`` falls                        72 + r                      36.0 to 40.5
+``latch`` rises                         72 + r                      36.0 to 40.5
+``strobe`` and ``latch`` fall           73 + r                      36.5 to 41.0
 ``cmp`` read                            73 + r                      36.5 to 41.0
 decision and next trial bit             74 + r (r even),            37.0 to 41.0
                                         73 + r (r odd)
@@ -197,7 +207,8 @@ decision and next trial bit             74 + r (r even),            37.0 to 41.0
 ======================================  ==========================  ==================
 
 Both detectors acquire exactly 10.0 us, two tone periods, and hold from the
-freeze until ``pd_rst`` rises. ``cmp`` is read 1.0 us after the strobe rises.
+freeze until ``pd_rst`` rises. ``cmp`` is read 1.0 us after the strobe rises,
+at the edge where both comparator clocks fall.
 For even r that is a falling edge, and a falling-edge flop keeps ``cmp`` for
 the rising edge that takes the decision. For r = 8 and 9 the read and the
 reset fall in the first cycle of the next step. For the last bit they fall at
@@ -206,23 +217,30 @@ each decision to the next release the master has 28.5 us to settle on the new
 trial code.
 
 For the first example above (r = 1) the first fine step releases at cycle
-105.5, freezes at 115.5, strobes at 116.0, reads and decides at 117.0 and
-resets the detectors at 117.5.
+105.5, freezes at 115.5, turns the preamp on at 116.0, clocks the latch at
+116.5, reads and decides at 117.0 and resets the detectors at 117.5.
 
 Half-cycle outputs
 ------------------
 
-``pd_rst``, ``pd_acq`` and the strobe are made by rising-edge flops. When r is
-odd each is taken from a falling-edge flop that copies it half a cycle later.
-The select (bit 0 of ``release_half``) is set at cycle 70 while all these
-flops rest and then stays put, so the selection cannot glitch. The strobe is
-the AND of its rising-edge flop and its falling-edge copy (r even) or the
-copy's inverse (r odd), which makes a half-cycle pulse in which only one input
-moves at a time.
+``pd_rst`` and ``pd_acq`` are made by rising-edge flops, and when r is odd
+each is taken from a falling-edge flop that copies it half a cycle later. The
+strobe's rising-edge flop is high in cycle 10 of the fine window (counted from
+the release) for even r and in cycle 11 for odd r. For odd r that flop is the
+strobe, and for even r its falling-edge copy is. The select (bit 0 of
+``release_half``) is set at cycle 70 while all these flops rest and then stays
+put, so the selection cannot glitch.
 
-``astrobe`` is high for the first half of its cycle only, so the ten tone
-samples in a row each get a rising edge. It is the XOR of a flop that toggles
-on the rising edge and a flop that copies it on the falling edge.
+``latch`` is the AND of a rising-edge flop that is high in cycle 11 of the
+fine window and the strobe's falling-edge copy. For even r the flop rises
+while the copy is high and the copy then falls, and for odd r the copy rises
+while the flop is high and the flop then falls. Only one input moves at a
+time, and the pulse is the second half of the strobe either way.
+
+``astrobe`` is a plain rising-edge flop, high for whole cycles. ``alatch``
+must give each of the ten tone samples in a row its own rising edge, so it is
+the XOR of a falling-edge flop that toggles in every ``astrobe`` cycle and a
+rising-edge flop that copies it half a cycle later.
 
 In the coarse search ``int_rst`` is the AND of its rising-edge flop and the
 inverse of a falling-edge flop that copies the coarse reset, so the reset lets
@@ -244,7 +262,7 @@ Parameters
 Parameter       Default  Meaning
 ==============  =======  ===================================================
 COARSE_CODE     13       bank code during the coarse search (``half`` set)
-RELEASE_HALVES  5        half cycles from the edge of the last of three
+RELEASE_HALVES  6        half cycles from the edge of the last of three
                          positive tone slots to the peak-detector release
 ==============  =======  ===================================================
 
@@ -256,12 +274,13 @@ The model of the analog side in ``rtl/tb_cal_ctrl.sv`` answers both
 comparators from a chosen true trim and bank code, with a 3.5 % trim step and
 a 0.64 % bank LSB. In the coarse search its aux comparator answers 1 when the
 trial trim lies more than half a step above the true trim. In lock it signs the
-tone as it was d after the strobe edge, and at random from a fixed seed when the tone is within 50 ns of
-a zero crossing then. Its main comparator answers right only after an
-acquisition that starts in the release window, lasts 10.0 us and is strobed
-0.5 us after the freeze, and it drives the right answer on ``cmp`` only from
-0.45 to 1.05 us after the strobe rises, the opposite before and after. A read
-at the wrong time or a bad acquisition therefore shows in the code.
+tone as it was d after ``alatch`` rises, and at random from a fixed seed when
+the tone is within 50 ns of a zero crossing then. Its main comparator answers
+right only after an acquisition that starts in the release window, lasts
+10.0 us and is strobed 0.5 us after the freeze, and it drives the right answer
+on ``cmp`` only from 0.6 to 1.05 us after the strobe rises, the opposite
+before and after. A read at the wrong time or a bad acquisition therefore
+shows in the code.
 
 The testbench records every output 100 ns into each half cycle and checks it
 against the sequence above. It works out the release slot from the aux answers
@@ -274,12 +293,15 @@ the checks, each counted in ``failures``:
 - release on the half-clock grid and inside the window (``WINDOW_MIN`` 1.5 us
   and ``WINDOW_MAX`` 2.5 us after the output peak). A release after 2.25 us,
   the end of the detectors' first window, is counted in ``late_releases``
-  (550 in ``make logic-figures``) and listed in ``signoff/pending``, not
+  (1050 in ``make logic-figures``) and listed in ``signoff/pending``, not
   failed
-- ``pd_acq`` rising with the release, 10.0 us of
-  acquisition, the strobe 0.5 us after the freeze and 0.5 us high, ``pd_rst``
-  rising at least 1.0 us after the strobe
-- 14 aux strobes, five main strobes, the LSB decision taken before ``ready``
+- ``pd_acq`` rising with the release, 10.0 us of acquisition, the strobe
+  0.5 us after the freeze and 1.0 us high, ``latch`` rising 0.5 us after the
+  strobe and falling with it, ``pd_rst`` rising at least 1.0 us after the
+  strobe
+- ``astrobe`` high for at least 499 ns at every ``alatch`` rise
+- 14 aux latch clocks, five main strobes with one latch clock each, the LSB
+  decision taken before ``ready``
 - the final trim at the nearest step and the code at the search's floor
   (with ``half`` set at ready), ``ready`` at cycle 282 and within 300 us of
   ``en``. A trim on the step below the nearest one, which a search without
@@ -296,10 +318,10 @@ no tone, aux low or high           ``ready`` stays low, code 16, trim found, ``m
 five patterns no tone can make     periods two slots apart, four positive slots, two runs, an inner
                                    slot flipped, a slot flipped away from the run: no phase
 en low mid-search                  outputs return to reset at once, and the next run is exact
-tone phase sweep at d = 0.12 us    360 phases in 1° steps with random trim and code: no phase lost,
+tone phase sweep at d = 0.05 us    360 phases in 1° steps with random trim and code: no phase lost,
                                    every release in the window, all ten release slots used, and
                                    runs with differing periods met
-tone phase sweep at d = 0.20 us    the same at the other end of the latch delay
+tone phase sweep at d = 0.15 us    the same at the other end of the latch delay
 =================================  ================================================================
 
 The tone phase of the sweeps is that of ``tonep`` - ``tonen`` at the start of
@@ -318,7 +340,7 @@ shows that a vector port maps onto the d_cosim list most significant bit first
 (the counter reads 5 at 6.9 us and 12 at 13.9 us).
 ``benches/cosim_cal_ctrl.sp`` runs the compiled sequencer with square waves on
 both comparator inputs and kit buffers on its outputs. It prints ``ready_us``,
-the first release after ``en`` (``release_us``, on a falling edge), the
+the first release after ``en`` (``release_us``, on a rising edge), the
 acquisition time (``acquire_us``), ``code`` (10) and ``trim`` (6).
 
 Using it in a deck
@@ -361,11 +383,11 @@ the chip's fill. They stay in the report database, and the chip-level DRC
 must check them.
 
 The setup slack is about 300 ns because the tightest paths run from the
-falling-edge flops to the ``strobe``, ``pd_acq`` and ``pd_rst`` outputs. They
-start half a cycle late and have a 200 ns output budget. The inputs are given
-1 ns of minimum delay after the clock, since both comparators change only
-after their strobe, and ``en`` has no hold check because it only clears the
-reset synchroniser.
+falling-edge flops to the half-cycle outputs (``strobe``, ``latch``,
+``alatch``, ``pd_acq`` and ``pd_rst``). They start half a cycle late and have
+a 200 ns output budget. The inputs are given 1 ns of minimum delay after the
+clock, since both comparators change only after their latch clock, and ``en``
+has no hold check because it only clears the reset synchroniser.
 
 A run took about 4 minutes on two cores, most of it in detailed routing.
 
@@ -379,24 +401,24 @@ layout (flow), with the files as they are here.
 Figure                       Value     Run
 ===========================  ========  ======================================================
 failures                     0         ``make logic-figures`` and ``make logic-gate-figures``
-release_delay_d120_min_us    1.833     ``make logic-figures``, sweep at d = 0.12 us
-release_delay_d120_max_us    2.417     ``make logic-figures``, sweep at d = 0.12 us
-release_delay_d200_min_us    1.764     ``make logic-figures``, sweep at d = 0.20 us
-release_delay_d200_max_us    2.347     ``make logic-figures``, sweep at d = 0.20 us
+release_delay_d50_min_us     1.903     ``make logic-figures``, sweep at d = 0.05 us
+release_delay_d50_max_us     2.486     ``make logic-figures``, sweep at d = 0.05 us
+release_delay_d150_min_us    1.806     ``make logic-figures``, sweep at d = 0.15 us
+release_delay_d150_max_us    2.389     ``make logic-figures``, sweep at d = 0.15 us
 unknown_outputs              0         ``make logic-figures`` and ``make logic-gate-figures``
 coarse_rounding_misses       0         ``make logic-figures`` and ``make logic-gate-figures``
 violations                   0         ``make flow-figures``, density rules left out
-setup_slack_slow_ns          298.543   ``make flow-figures``
-hold_slack_slow_ns           0.574     ``make flow-figures``
-setup_slack_fast_ns          299.276   ``make flow-figures``
+setup_slack_slow_ns          298.409   ``make flow-figures``
+hold_slack_slow_ns           0.575     ``make flow-figures``
+setup_slack_fast_ns          299.225   ``make flow-figures``
 hold_slack_fast_ns           0.122     ``make flow-figures``
 ready_us                     283.204   ``make cosim-figures``, from ``en`` rising
-release_us                   106.704   ``make cosim-figures``, first release from ``en``
+release_us                   107.204   ``make cosim-figures``, first release from ``en``
 acquire_us                   10        ``make cosim-figures``
 ===========================  ========  ======================================================
 
 Each sweep met the random zone in 70 of its 360 runs, and the two periods
-differed in 40 runs at d = 0.12 us and in 31 at d = 0.20 us, with no phase
+differed in 40 runs at d = 0.05 us and in 31 at d = 0.15 us, with no phase
 lost.
 
 The planted fault ``tests/faults/logic_half_lsb.patch`` leaves ``half`` low at

@@ -102,6 +102,24 @@ gives 1.75 to 2.43 us over both sweeps, and 2.0 us would give 1.25 to
 0.29 us for the other. The release offset is the parameter ``RELEASE_HALVES``
 should the detection sweep favour the earlier range.
 
+The separate latch clock (next section) moved every aux sample about 0.4 us
+later, and 2.5 us then gave 1.31 to 1.99 us, under the window. The offset is
+now 3.0 us (``RELEASE_HALVES`` 6), which gives 1.81 to 2.49 us at d = 50 and
+150 ns. Half a cycle more would pass 2.5 us, so no other offset fits, and
+1050 releases of the two sweeps are late.
+
+Comparator latch fired on an unsettled preamp
+---------------------------------------------
+
+Each comparator made its latch clock from ``strobe`` or ``astrobe`` through an
+RC delay of about 200 ns inside the cell. That slow ramp into standard cells
+stopped the transient, and the latch fired before the preamp had settled. The
+cells now take the preamp enable and a latch clock as two inputs, and
+``cal_ctrl`` drives both. ``strobe`` stays high for a whole cycle from the
+same instant as before, ``latch`` rises 500 ns after it and falls with it, and
+the read is unchanged. ``astrobe`` is high for whole cycles and ``alatch`` is
+high in their second halves, so the tone still gets ten rising edges.
+
 Bank at a cleared code between fine steps
 -----------------------------------------
 
