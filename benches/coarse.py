@@ -10,10 +10,12 @@ from benches.trimrule import nearest, trim_rule  # noqa: E402
 
 PARENTS = ["rmos", "master"]
 
-# The aux comparator reads the hold through its input mux, clocked in tick 9 as in the circuit.
+# The aux comparator reads the hold through its input mux, its preamp on in tick 9 and its latch
+# clocked half a cycle later, as in the circuit.
 AUX = """vastrobe astrobe 0 pwl(0 0 {start} 0 {rise} {vdd} {stop} {vdd} {fall} 0)
+valatch alatch 0 pwl(0 0 {latch} 0 {latch_rise} {vdd} {stop} {vdd} {fall} 0)
 xamux hold href 0 0 0 vdd auxp auxn vdd 0 cmp_mux
-xaux auxp auxn astrobe auxout ibaux vdd 0 comparator
+xaux auxp auxn astrobe alatch auxout ibaux vdd 0 comparator
 """
 COARSE_CODE = 13
 TRIMS_BELOW = {"edge": 2, "latch": 4}
@@ -27,9 +29,9 @@ TICK0 = 9.5e-6
 # instant at which the aux comparator's latch fires and the node it reads.
 TIMINGS = {
     # the logic's timing: release on the falling edge of tick 0, eight packets, hold sampled
-    # at the falling edge of tick 8, aux strobed at tick 9
+    # at the falling edge of tick 8, aux preamp on at tick 9 and its latch half a cycle later
     "edge": dict(release=TICK0 + 0.5e-6, lock_from=TICK0 + 1e-6, lock_to=TICK0 + 9e-6,
-                 read=TICK0 + 9.2e-6, node="hold", reference="href", aux=True),
+                 read=TICK0 + 9.5e-6, node="hold", reference="href", aux=True),
     # the first build's timing: release at tick 1, nine packets, integrator read 0.2 us
     # after the aux strobe at tick 9
     "latch": dict(release=TICK0 + 1e-6, lock_from=None, lock_to=None,
@@ -125,7 +127,8 @@ def decisions(folder, head, vdd, name, timing, trims):
         ]
     control = "\n".join(sweep)
     start = TICK0 + 9e-6
-    aux = (AUX.format(vdd=vdd, start=start, rise=start + 2e-9, stop=start + 0.5e-6, fall=start + 0.502e-6)
+    aux = (AUX.format(vdd=vdd, start=start, rise=start + 2e-9, latch=start + 0.5e-6, latch_rise=start + 0.502e-6,
+                      stop=start + 1e-6, fall=start + 1.002e-6)
            if timing["aux"] else "rload3 vdd ibaux 20k")
     output = run(folder, f"coarse_{name}", f"""* coarse decision, {name} timing
 {head}

@@ -21,16 +21,18 @@ cload outn 0 2p
 
 * reset released 1.875 us after the output peak at 42.5 us, holds frozen 10 us later
 * This starts the window midway between an output peak and the next reference
-* peak. The strobe follows the freeze by 0.5 us and the decision is read 0.95 us
-* after the strobe, when rst rises again.
-vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0 55.825u 0 55.826u {vdd})
+* peak. The preamp is enabled 0.5 us after the freeze, the latch 0.5 us after that,
+* and the decision is read just before rst rises again 1 us after the preamp.
+vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0 55.875u 0 55.876u {vdd})
 vacq acq_source 0 pwl(0 0 44.375u 0 44.376u {vdd} 54.375u {vdd} 54.376u 0)
-vclk clk_source 0 pwl(0 0 54.875u 0 54.876u {vdd} 55.375u {vdd} 55.376u 0)
+vpre pre_source 0 pwl(0 0 54.875u 0 54.876u {vdd} 55.875u {vdd} 55.876u 0)
+vlat lat_source 0 pwl(0 0 55.375u 0 55.376u {vdd} 55.875u {vdd} 55.876u 0)
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
 xacq acq acq_source vdd 0 sg13g2_buf_1
 xacqb acqb acq_source vdd 0 sg13g2_inv_1
-xclk clk clk_source vdd 0 sg13g2_buf_1
+xpre pre pre_source vdd 0 sg13g2_buf_1
+xlat lat lat_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {vdd}
 * bias block for the mirrors and the shared reset level, unused outputs on vdd
@@ -39,7 +41,7 @@ xbias ibias vdd_blocks 0 vdd_blocks vcm vref vtop vdd_blocks vdd_blocks vdd_bloc
 
 xref tap hold_ref rst rstb acq acqb level ib_ref vdd_blocks 0 peak_detector
 xout outn_matched hold_out rst rstb acq acqb level ib_out vdd_blocks 0 peak_detector
-xcmp hold_ref hold_out clk decision ib_cmp vdd_blocks 0 comparator
+xcmp hold_ref hold_out pre lat decision ib_cmp vdd_blocks 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 
 * supply current of the detection blocks and the bias block
@@ -59,11 +61,11 @@ set minus = $&amp
 save decision hold_ref hold_out clk vdd i(vmeasure) xcmp.op
 alterparam amp_out = $plus
 reset
-tran 5n 55.85u 0 5n
+tran 5n 55.87u 0 5n
 meas tran hold_ref_mv find v(hold_ref) at=54.85u
 meas tran hold_out_mv find v(hold_out) at=54.85u
-meas tran decision_plus find v(decision) at=55.825u
-meas tran t_decide when v(xcmp.op)=0.6 fall=1 from=54.875u
+meas tran decision_plus find v(decision) at=55.865u
+meas tran t_decide when v(xcmp.op)=0.6 fall=1 from=55.375u
 meas tran idle_ua avg i(vmeasure) from=50u to=54u
 * latch decision, timed from the clk edge at 54.875 us
 let decision_ns = (t_decide - 54.875e-6)*1e9
@@ -73,10 +75,10 @@ destroy all
 
 alterparam amp_out = $minus
 reset
-tran 5n 55.85u 0 5n
+tran 5n 55.87u 0 5n
 meas tran hold_ref_mv find v(hold_ref) at=54.85u
 meas tran hold_out_mv find v(hold_out) at=54.85u
-meas tran decision_minus find v(decision) at=55.825u
+meas tran decision_minus find v(decision) at=55.865u
 let hold_difference_mv = 1000*(hold_ref_mv - hold_out_mv)
 print decision_minus hold_difference_mv
 .endc

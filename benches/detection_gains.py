@@ -44,11 +44,13 @@ cload outn 0 2p
 vrst rst_source 0 pwl(0 {{vdd}} {RELEASE:.6e} {{vdd}} {RELEASE + 1e-9:.6e} 0)
 vacq acq_source 0 pwl(0 0 {RELEASE:.6e} 0 {RELEASE + 1e-9:.6e} {{vdd}} {freeze:.6e} {{vdd}} {freeze + 1e-9:.6e} 0)
 vclk clk_source 0 pwl(0 0 {strobe:.6e} 0 {strobe + 1e-9:.6e} {{vdd}})
+vlat lat_source 0 pwl(0 0 {strobe + 0.5e-6:.6e} 0 {strobe + 0.501e-6:.6e} {{vdd}})
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
 xacq acq acq_source vdd 0 sg13g2_buf_1
 xacqb acqb acq_source vdd 0 sg13g2_inv_1
 xclk clk clk_source vdd 0 sg13g2_buf_1
+xlat lat lat_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {{vdd}}
 ibias 0 ibias 10u
@@ -56,12 +58,12 @@ xbias ibias vdd 0 vdd vcm vref vtop vdd vdd vdd vdd vdd ib_gain ib_out ib_ref ib
 
 xref tap hold_ref rst rstb acq acqb level ib_ref vdd 0 peak_detector
 xout outn_matched hold_out rst rstb acq acqb level ib_out vdd 0 peak_detector
-xcmp hold_ref hold_out clk decision ib_cmp vdd 0 comparator
+xcmp hold_ref hold_out clk lat decision ib_cmp vdd 0 comparator
 
-* second comparator with its clock high, inputs from sources set after the transient
+* second comparator with its preamp on and its latch in reset, inputs from sources set after the transient
 vgainp gainp 0 0.2
 vgainn gainn 0 0.2
-xgain gainp gainn vdd gain_out ib_gain vdd 0 comparator
+xgain gainp gainn vdd 0 gain_out ib_gain vdd 0 comparator
 
 .control
 save tonep tonen outn

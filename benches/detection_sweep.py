@@ -24,8 +24,9 @@ STEP = 0.25e-6
 RELEASES = 20
 WINDOW = 10e-6
 STROBE_AFTER_FREEZE = 0.5e-6
-STROBE_HIGH = 0.5e-6
-READ_AFTER_STROBE = 0.95e-6
+STROBE_HIGH = 1e-6
+LATCH_AFTER_STROBE = 0.5e-6
+READ_AFTER_STROBE = 1.05e-6
 BRACKET_PCT = 4.0
 BISECTIONS = 7
 GOAL_PCT = 0.5
@@ -72,6 +73,7 @@ def deck(corner, release, step, bisections):
     freeze = release + WINDOW
     strobe = freeze + STROBE_AFTER_FREEZE
     read = strobe + READ_AFTER_STROBE
+    latch = strobe + LATCH_AFTER_STROBE
     inside = strobe + STROBE_HIGH - 10e-9
     rise = 1e-9
     cells = "\n".join(f".include {ROOT / 'cells' / (name + '.spice')}" for name in CELLS)
@@ -99,12 +101,14 @@ cload outn 0 2p
 * sequence through standard cells
 vrst rst_source 0 pwl(0 {{vdd}} {edge(release)}{{vdd}} {edge(release + rise)}0 {edge(read)}0 {edge(read + rise)}{{vdd}})
 vacq acq_source 0 pwl(0 0 {edge(release)}0 {edge(release + rise)}{{vdd}} {edge(freeze)}{{vdd}} {edge(freeze + rise)}0)
-vclk clk_source 0 pwl(0 0 {edge(strobe)}0 {edge(strobe + rise)}{{vdd}} {edge(strobe + STROBE_HIGH)}{{vdd}} {edge(strobe + STROBE_HIGH + rise)}0)
+vpre pre_source 0 pwl(0 0 {edge(strobe)}0 {edge(strobe + rise)}{{vdd}} {edge(strobe + STROBE_HIGH)}{{vdd}} {edge(strobe + STROBE_HIGH + rise)}0)
+vlat lat_source 0 pwl(0 0 {edge(latch)}0 {edge(latch + rise)}{{vdd}} {edge(strobe + STROBE_HIGH)}{{vdd}} {edge(strobe + STROBE_HIGH + rise)}0)
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
 xacq acq acq_source vdd 0 sg13g2_buf_1
 xacqb acqb acq_source vdd 0 sg13g2_inv_1
-xclk clk clk_source vdd 0 sg13g2_buf_1
+xpre pre pre_source vdd 0 sg13g2_buf_1
+xlat lat lat_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {{vdd}}
 * bias block for the mirrors and the shared reset level, unused outputs on vdd
@@ -113,7 +117,7 @@ xbias ibias vdd 0 vdd vcm vref vtop vdd vdd vdd vdd vdd vdd ib_out ib_ref ib_cmp
 
 xref tap hold_ref rst rstb acq acqb level ib_ref vdd 0 peak_detector
 xout outn_matched hold_out rst rstb acq acqb level ib_out vdd 0 peak_detector
-xcmp hold_ref hold_out clk decision ib_cmp vdd 0 comparator
+xcmp hold_ref hold_out pre lat decision ib_cmp vdd 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 
 .control
@@ -144,9 +148,9 @@ repeat {bisections}
     quit 1
   end
   let gap = (v(xcmp.op) - v(xcmp.om))^2
-  meas tran decided when gap=0.36 rise=1 from={strobe:.6e}
-  let decide_ns = 1e9*(decided - {strobe:.6e})
-  if decide_ns > {1e9 * (STROBE_HIGH - 10e-9):.1f}
+  meas tran decided when gap=0.36 rise=1 from={latch:.6e}
+  let decide_ns = 1e9*(decided - {latch:.6e})
+  if decide_ns > {1e9 * (STROBE_HIGH - LATCH_AFTER_STROBE - 10e-9):.1f}
     echo "error: no decision within the strobe"
     quit 1
   end
@@ -163,9 +167,9 @@ repeat {bisections}
   let held_mv = 1000*(hold_ref_v - hold_out_v)
   let preamp = v(xcmp.an) - v(xcmp.ap)
   let inputs = v(hold_ref) - v(hold_out)
-  meas tran preamp_v find preamp at={strobe + 120e-9:.6e}
-  meas tran inputs_v find inputs at={strobe + 120e-9:.6e}
-  meas tran level_v find v(hold_ref) at={strobe + 120e-9:.6e}
+  meas tran preamp_v find preamp at={latch - 10e-9:.6e}
+  meas tran inputs_v find inputs at={latch - 10e-9:.6e}
+  meas tran level_v find v(hold_ref) at={latch - 10e-9:.6e}
   let preamp_mv = 1000*preamp_v
   let inputs_mv = 1000*inputs_v
   let level_mv = 1000*level_v
@@ -288,7 +292,7 @@ def main():
             gains = [extra["gain"] for extra in found]
             levels = [extra["level_mv"] for extra in found]
             print(f"{name}: preamp gain {min(gains):.1f} to {max(gains):.1f} at a hold of {min(levels):.0f} to {max(levels):.0f} mV during the strobe, "
-                  f"slowest decision {max(extra['decide_ns'] for extra in found):.0f} ns after clk")
+                  f"slowest decision {max(extra['decide_ns'] for extra in found):.0f} ns after the latch clock")
     build.mkdir(parents=True, exist_ok=True)
     (build / "table.rst").write_text(f".. made by benches/detection_sweep.py --corners {arguments.corners}\n\n{text}\n")
     for error in errors:

@@ -21,16 +21,18 @@ cload outn 0 2p
 
 * reset released 1.875 us after the output peak at 42.5 us, holds frozen 10 us later
 * This starts the window midway between an output peak and the next reference
-* peak. The strobe follows the freeze by 0.5 us and the decision is read 0.95 us
-* after the strobe, when rst rises again.
-vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0 55.825u 0 55.826u {vdd})
+* peak. The preamp is enabled 0.5 us after the freeze, the latch 0.5 us after that,
+* and the decision is read just before rst rises again 1 us after the preamp.
+vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0 55.875u 0 55.876u {vdd})
 vacq acq_source 0 pwl(0 0 44.375u 0 44.376u {vdd} 54.375u {vdd} 54.376u 0)
-vclk clk_source 0 pwl(0 0 54.875u 0 54.876u {vdd} 55.375u {vdd} 55.376u 0)
+vpre pre_source 0 pwl(0 0 54.875u 0 54.876u {vdd} 55.875u {vdd} 55.876u 0)
+vlat lat_source 0 pwl(0 0 55.375u 0 55.376u {vdd} 55.875u {vdd} 55.876u 0)
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
 xacq acq acq_source vdd 0 sg13g2_buf_1
 xacqb acqb acq_source vdd 0 sg13g2_inv_1
-xclk clk clk_source vdd 0 sg13g2_buf_1
+xpre pre pre_source vdd 0 sg13g2_buf_1
+xlat lat lat_source vdd 0 sg13g2_buf_1
 
 vdd vdd 0 {vdd}
 * bias block for the mirrors and the shared reset level, unused outputs on vdd
@@ -39,7 +41,7 @@ xbias ibias vdd 0 vdd vcm vref vtop vdd vdd vdd vdd vdd vdd ib_out ib_ref ib_cmp
 
 xref tap hold_ref rst rstb acq acqb level ib_ref vdd 0 peak_detector
 xout outn_matched hold_out rst rstb acq acqb level ib_out vdd 0 peak_detector
-xcmp hold_ref hold_out clk decision ib_cmp vdd 0 comparator
+xcmp hold_ref hold_out pre lat decision ib_cmp vdd 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 
 .control
@@ -67,13 +69,13 @@ repeat 10
   set mid = $&mid
   alterparam amp_out = $mid
   reset
-  tran 5n 55.85u 0 5n
+  tran 5n 55.87u 0 5n
   let finish = time[length(time) - 1]
-  if finish < 55.84e-6
+  if finish < 55.865e-6
     echo "error: the transient stopped before the read"
     quit 1
   end
-  meas tran decision_v find v(decision) at=55.825u
+  meas tran decision_v find v(decision) at=55.865u
   let level = decision_v - 0.5*v(vdd)[0]
   if level > 0
     set high = $mid

@@ -1,6 +1,6 @@
 * Clocked comparator: resistively loaded PMOS preamp, StrongARM latch, NOR set-reset latch
 
-.subckt comparator inp inn clk out ib vdd vss
+.subckt comparator inp inn pre lat out ib vdd vss
 
 * bias mirror
 xmib ib ib vdd vdd sg13_lv_pmos w=20u l=2u
@@ -8,12 +8,12 @@ xmib ib ib vdd vdd sg13_lv_pmos w=20u l=2u
 xmtail tail ib vdd vdd sg13_lv_pmos w=20u l=2u
 * 5 uA tail, wide so it keeps 0.15 V at slow_cold with a 0.41 V input
 
-* preamp, gain about 9 at tt, on only while clk is high
-* While clk is low the tail is held at vss, so the pair is off and its gate
+* preamp, gain about 9 at tt, on only while pre is high
+* While pre is low the tail is held at vss, so the pair is off and its gate
 * capacitance sees fixed nodes only. A running pair lets the hold that falls
 * first pull the other down through the shared tail, which shifted the decision
 * by 7 mV at the hold with the output path lagging 90 degrees.
-xmclamp tail clkb vss vss sg13_lv_nmos w=2u l=0.13u
+xmclamp tail preb vss vss sg13_lv_nmos w=2u l=0.13u
 xm1 an inp tail vdd sg13_lv_pmos w=60u l=5u
 xm2 ap inn tail vdd sg13_lv_pmos w=60u l=5u
 * gm/ID 25 at 2.5 uA, WL = 300 um2 for 0.18 mV sigma(dVt)
@@ -26,28 +26,23 @@ ctail tail vss 20f
 cap ap vss 10f
 can an vss 10f
 
-* latch clock, delayed while the preamp settles
-xclkb clkb clk vdd vss sg13g2_inv_1
-xrdelay clk slow vss rhigh w=0.5u l=125u
-* 400 kohm with 0.5 pF, 200 ns, so the preamp outputs have reached 0.5 V
-xcdelay slow vss cap_cmim w=18.2u l=18.2u
-* The slow ramp meets our own inverter with a capacitor on its output. Fed straight
-* into a standard-cell buffer, whose inner node has no capacitor, the switching
-* point stopped the transient with a time step too small.
-xdelayn late slow vss vss sg13_lv_nmos w=0.5u l=0.5u
-xdelayp late slow vdd vdd sg13_lv_pmos w=1u l=0.5u
-clate late vss 10f
-xdelay clkd late vdd vss sg13g2_inv_1
+* clocks
+* The latch clock comes from the logic half a clock after pre, so the latch fires on
+* a settled preamp and no slow edge reaches a standard cell.
+xpreb preb pre vdd vss sg13g2_inv_1
+xlat clkd lat vdd vss sg13g2_buf_2
 
 * StrongARM latch, reset while clkd is low
 xmt common clkd vss vss sg13_lv_nmos w=8u l=0.13u
-xmi1 x1 ap common vss sg13_lv_nmos w=8u l=0.5u
-xmi2 x2 an common vss sg13_lv_nmos w=8u l=0.5u
-* WL = 4 um2, 2.8 mV sigma(dVt), divided by the preamp gain
-xmn1 op om x1 vss sg13_lv_nmos w=2u l=0.13u
-xmn2 om op x2 vss sg13_lv_nmos w=2u l=0.13u
-xmp1 op om vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmp2 om op vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmi1 x1 ap common vss sg13_lv_nmos w=24u l=1u
+xmi2 x2 an common vss sg13_lv_nmos w=24u l=1u
+* WL = 24 um2, about 1.1 mV sigma(dVt) before the preamp gain. At 4 um2 the pair gave
+* over half of the offset at the output amplitude.
+xmn1 op om x1 vss sg13_lv_nmos w=8u l=1u
+xmn2 om op x2 vss sg13_lv_nmos w=8u l=1u
+xmp1 op om vdd vdd sg13_lv_pmos w=4u l=0.5u
+xmp2 om op vdd vdd sg13_lv_pmos w=4u l=0.5u
+* long cross-coupled pairs for matching, since the latch has half a clock to decide
 xmr1 op clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr2 om clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmr3 x1 clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -56,7 +51,7 @@ xmr5 common clkd vdd vdd sg13_lv_pmos w=1u l=0.13u
 * Every latch node is tied to vdd during reset. The common node had no DC path
 * there and floated below the inputs.
 * wiring on the latch nodes
-* Without it op and om rang from one time step to the next at the clk edge and
+* Without it op and om rang from one time step to the next at the clock edge and
 * the transient stopped with a time step too small.
 cop op vss 5f
 com om vss 5f

@@ -26,11 +26,11 @@ xslave inp inn tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm iboa1 ib
 xdiv tonen tonep tap outn outnm vss divider
 xpdout outnm holdout pdrst pdrstb pdacq pdacqb pdlevel ibpdo vdd vss peak_detector
 xpdref tap holdref pdrst pdrstb pdacq pdacqb pdlevel ibpdr vdd vss peak_detector
-xcmp holdref holdout strobe cmpout ibcmp vdd vss comparator
+xcmp holdref holdout strobe latch cmpout ibcmp vdd vss comparator
 
 * aux comparator
 xamux hold href tonep tonen auxsel auxselb auxp auxn vdd vss cmp_mux
-xaux auxp auxn astrobe auxout ibaux vdd vss comparator
+xaux auxp auxn astrobe alatch auxout ibaux vdd vss comparator
 
 * logic boundary
 * Threshold bridges turn the analog nodes into logic levels for the model, and the model's outputs
@@ -39,10 +39,10 @@ xaux auxp auxn astrobe auxout ibaux vdd vss comparator
 .model lw_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 abin [clk en cmpout auxout] [dclk den dcmp daux] lw_adc
 acal [dclk den dcmp daux] [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dcref dtrim3 dtrim2 dtrim1 dtrim0 dready
-+ dmux dbyp drst dlock dauxsel dpdrst dpdacq dstrobe dastrobe dcalon] cal_ctrl_cosim
++ dmux dbyp drst dlock dauxsel dpdrst dpdacq dstrobe dastrobe dcalon dlatch dalatch] cal_ctrl_cosim
 about [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf dcref dtrim3 dtrim2 dtrim1 dtrim0 dready dmux dbyp drst dlock
-+ dauxsel dpdrst dpdacq dstrobe dastrobe dcalon] [lcode4 lcode3 lcode2 lcode1 lcode0 lhalf lcref ltrim3 ltrim2
-+ ltrim1 ltrim0 lready lmux lbyp lrst llock lauxsel lpdrst lpdacq lstrobe lastrobe lcalon] lw_dac
++ dauxsel dpdrst dpdacq dstrobe dastrobe dcalon dlatch dalatch] [lcode4 lcode3 lcode2 lcode1 lcode0 lhalf lcref ltrim3 ltrim2
++ ltrim1 ltrim0 lready lmux lbyp lrst llock lauxsel lpdrst lpdacq lstrobe lastrobe lcalon llatch lalatch] lw_dac
 
 * bank and trim drivers
 * The bank lines are the code pins themselves.
@@ -74,6 +74,8 @@ xdpa pdacq lpdacq vdd vss sg13g2_buf_1
 xdpab pdacqb lpdacq vdd vss sg13g2_inv_1
 xdstb strobe lstrobe vdd vss sg13g2_buf_1
 xdastb astrobe lastrobe vdd vss sg13g2_buf_1
+xdlat latch llatch vdd vss sg13g2_buf_1
+xdalat alatch lalatch vdd vss sg13g2_buf_1
 xdcal calon lcalon vdd vss sg13g2_buf_1
 
 * output pins

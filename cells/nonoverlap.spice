@@ -10,14 +10,28 @@ xn1 n1 clkb d2 vdd vss sg13g2_nor2_1
 xn2 n2 clkd d1 vdd vss sg13g2_nor2_1
 
 * delay legs
-* A kit delay cell gives only 0.4 ns, so each leg is an RC of 28 kOhm and 0.25 pF (about 5 ns to
-* the buffer threshold), which with the gates makes the 10 ns gap.
+* Each leg is an RC of 28 kOhm and 0.25 pF (about 5 ns to the switching point), which with the
+* gates makes the gap and the sample pulse. The ramp only meets inverters of our own, each
+* with a capacitor on its output, and the second one hands the standard cells a sharp edge.
+* Fed straight into a standard-cell buffer, whose inner node has no capacitor, the ramp
+* stopped the slow_cold transient with a time step too small. A chain of six kit delay
+* cells instead stopped the master bench at fast_cold and slow_hot.
 xr1 n1 b1 vss rppd w=0.5u l=53u
 xc1 b1 vss cap_cmim w=12.9u l=12.9u
-xdb1 d1 b1 vdd vss sg13g2_buf_1
+xsn1 s1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsp1 s1 b1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+cs1 s1 vss 10f
+xtn1 d1 s1 vss vss sg13_lv_nmos w=1u l=0.13u
+xtp1 d1 s1 vdd vdd sg13_lv_pmos w=2u l=0.13u
+cd1 d1 vss 5f
 xr2 n2 b2 vss rppd w=0.5u l=53u
 xc2 b2 vss cap_cmim w=12.9u l=12.9u
-xdb2 d2 b2 vdd vss sg13g2_buf_1
+xsn2 s2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xsp2 s2 b2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+cs2 s2 vss 10f
+xtn2 d2 s2 vss vss sg13_lv_nmos w=1u l=0.13u
+xtp2 d2 s2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+cd2 d2 vss 5f
 
 * output drivers
 * Each phase drives about twenty switch gates in the master and bank.

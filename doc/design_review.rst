@@ -5,7 +5,8 @@ The plan was reviewed before any circuit work. Each fault below was shown by a
 worked case, fixed in the plan and is covered by the test or run named
 beside it. A second reading of the plan added rows 15 to 17, and a review of
 the first whole-circuit build added rows 18 to 31, rows 18 to 26 each shown
-by a run and rows 27 to 31 found by reading their fixes. The status says
+by a run and rows 27 to 31 found by reading their fixes. A review of the
+corners build added rows 32 to 39, each shown by a run. The status says
 what has been run so far, all on the schematic. A run named here that has not
 been made is marked as open, and the matching item stands in
 ``signoff/pending``.
@@ -297,3 +298,71 @@ been made is marked as open, and the matching item stands in
      - Offset mismatch run at fast_hot (``make offset-fast-hot``): stopped
        after 11 of 30 samples, sigma about 5.1 mV over 8 of them. The shared
        level is in place; the run that covers it is open.
+   * - 32
+     - Slow RC ramps drove standard-cell inputs, in the non-overlap delay
+       legs (28 kOhm, 0.25 pF) and in both comparators' latch-clock delay
+       (rhigh, 0.5 pF). Newton lost the cell's inner node, and slow_cold stopped
+       7.2 ns after a falling clock edge at 27.0 us.
+     - serious
+     - Each non-overlap leg is six kit delay cells, and each comparator's
+       latch takes its own clock (``latch``, ``alatch``) from the logic half
+       a clock after its preamp enable, so no RC edge reaches a standard cell.
+     - Calibration at every corner runs to its end. Open (README).
+   * - 33
+     - The offset budget was worked at the holds, but an offset at the
+       comparator's inputs counts 2.79 times at the output amplitude, and the
+       latch fired on an unsettled preamp. The latch's input pair gave
+       1.53 mV of the 2.23 mV.
+     - serious
+     - The latch fires half a clock after the preamp, on a 24 um / 1 um input
+       pair with 8 um / 1 um and 4 um / 0.5 um cross-coupled pairs.
+       Larger followers and larger or smaller holds were tried and not taken
+       (Peak detection and comparison, Split of the offset).
+     - ``offset`` over 30 seeds: 1.13 mV, mean -0.19 mV (was 1.76 mV),
+       with a split into 0.95 mV from the detectors and 0.67 mV from the
+       comparator at the amplitude. Open.
+   * - 34
+     - The replica's NMOS (8 um / 28 um) and RQ's (8 um / 4.79 um) do not
+       scale with the slave's 8 um / 7 um strings, so the string ratio falls
+       from 1.0162 at -40 degC to 1.0041 at 125 degC.
+     - serious
+     - Replica and RQ from the unit device, the replica on ``vcm``.
+     - Tracking run at -40, 27 and 125 degC. Open, not built.
+   * - 35
+     - The switched-capacitor resistor takes 2.5 % too little charge hot.
+       The reference buffers still ring at the end of p2, and about 1.8 % is
+       not located.
+     - serious
+     - Reference buffers that settle within a phase, and the missing charge
+       found.
+     - Master bench at every corner and codes 4, 16 and 27 within 0.3 %.
+       Open, not built.
+   * - 36
+     - The fine search decides on an unsettled tune, and at slow_hot the
+       tune runs out of range above code 24, so slow_hot's +2.07 % is a wrong
+       decision that lands inside the limit.
+     - serious
+     - Tune headroom over every code the search can visit, and fine steps
+       long enough to settle at the slowest corner.
+     - ``settle_mv`` under 1 mV at every corner, and 0.5 to 0.75 % per code
+       at slow_hot and fast_cold. Open, not built.
+   * - 37
+     - The whole-circuit transient takes 28 to 33 CPU minutes a corner and
+       ``.ci/run`` 321 CPU minutes, too long for a 2-core machine.
+     - serious
+     - Fewer and cleaner edges (row 32), then simulator settings chosen
+       against a tight reference on the master alone.
+     - ``transient_cpu_min`` under 10 and ``.ci/run`` under 150 CPU minutes.
+       Open.
+   * - 38
+     - The stopband has a floor of -70 to -74 dB at 20 MHz against -80 dB
+       for an ideal second order.
+     - moderate
+     - Less feed-forward round the output stages, and the floor stated in
+       the datasheet.
+     - AC of the calibrated slave to 50 MHz at every corner. Open.
+   * - 39
+     - Calibrated at 125 degC and held at -40 degC the part reads +4.82 %.
+     - serious
+     - Rows 34 to 36.
+     - Drift run both ways (``make drift-run``). Open.

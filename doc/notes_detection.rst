@@ -33,17 +33,18 @@ held peak over the corners, so every acquisition starts with a short fall.
 The logic drives the detectors and the comparator in this order, every line
 through a standard-cell buffer:
 
-==========  =====  =====  =====  ==============================================
-Phase       rst    acq    clk    Duration
-==========  =====  =====  =====  ==============================================
-reset       1      0      0      at least 20 us before the first release and
-                                 at least 25 us between steps
-acquire     0      1      0      exactly 10.0 us (two tone periods)
-freeze      0      0      0      0.5 us
-strobe      0      0      1      0.5 us
-read        0      0      0      ``out`` is read 0.5 to 1.0 us after the rising
-                                 edge of ``clk``, and ``rst`` rises there
-==========  =====  =====  =====  ==============================================
+==========  =====  =====  =====  =====  =========================================
+Phase       rst    acq    pre    lat    Duration
+==========  =====  =====  =====  =====  =========================================
+reset       1      0      0      0      at least 20 us before the first release
+                                        and at least 25 us between steps
+acquire     0      1      0      0      exactly 10.0 us (two tone periods)
+freeze      0      0      0      0      0.5 us
+preamp      0      0      1      0      0.5 us
+latch       0      0      1      1      0.5 us
+read        0      0      0      0      ``out`` is read as ``pre`` and ``lat``
+                                        fall, and ``rst`` rises there
+==========  =====  =====  =====  =====  =========================================
 
 ``rst`` falls and ``acq`` rises at the same clock edge, on a half-clock grid of
 0.5 us. ``rstb`` and ``acqb`` are the complements.
@@ -91,10 +92,12 @@ same fraction of their input at every corner.
 
 The comparator is a PMOS preamp (W = 60 um, L = 5 um per side, 200 kohm rppd
 loads), a StrongARM latch and a NOR set-reset latch behind one inverter on each
-latch node. The preamp is switched off while ``clk`` is low and its tail is held
-at ``vss``. The latch is clocked by ``clk`` delayed by an RC of about 200 ns, so
-the preamp outputs have settled before it fires, and every latch node, the
-common source node included, is tied to ``vdd`` during reset. Turning the
+latch node. The preamp is switched off while ``pre`` is low and its tail is held
+at ``vss``. The latch has its own clock ``lat`` from the logic, half a clock
+after ``pre``, so the preamp outputs have settled for 0.5 us when it fires, and
+no slow edge reaches a standard cell. The latch input pair is 24 um / 1 um and
+its cross-coupled pairs 8 um / 1 um (NMOS) and 4 um / 0.5 um (PMOS). Every latch
+node, the common source node included, is tied to ``vdd`` during reset. Turning the
 preamp on lifts both holds by about 45 mV, which is harmless because both holds
 are frozen. The aux comparator is the same cell.
 
@@ -188,7 +191,8 @@ Coupling through the preamp tail
     With the preamp running during acquisition, the hold that fell first
     pulled the other down through the pair's shared tail and gate capacitance.
     With the output lagging 90 degrees this shifted the holds by 7 mV. The
-    preamp is now off while ``clk`` is low, and the latch waits 200 ns for it.
+    preamp is now off until half a clock after the freeze, and the latch
+    waits another half clock for it.
 
 Strobe read live holds
     The comparator read the holds 148 ns after its clock, while both followers
@@ -209,12 +213,11 @@ Time step too small in the comparator
     The transient stopped with 'timestep too small' in two places. At the
     ``clk`` edge, ``op`` and ``om`` had only the models' own charge and rang
     from one step to the next around ``vdd`` until the step collapsed, which
-    5 fF of wiring on each latch node cured. Where the 200 ns RC ramp crossed
-    the threshold of a standard-cell buffer (at 76 ns at fast_hot, at about
-    140 ns at tt, just before the latch fires), the buffer's inner node, which
-    has no capacitor, stopped Newton from converging. The ramp now drives an
-    inverter of our own with 10 fF on its output, and a standard-cell inverter
-    after it gives the latch its sharp edge.
+    5 fF of wiring on each latch node cured. Where the 200 ns RC ramp of the
+    latch clock crossed the threshold of a standard-cell buffer, the buffer's
+    inner node stopped Newton from converging. An inverter of our own with
+    10 fF on its output only moved the trap to the next standard cell. The
+    latch clock now comes from the logic, so the RC is gone.
 
 Comparator hysteresis
     The NAND set-reset latch loaded ``op`` and ``om`` by an amount that
@@ -316,18 +319,69 @@ First detectors, live holds at the strobe                   1.59 mV
 Frozen holds, one replica per detector, 29 of 30 samples    1.49 mV, -0.07 mV
 Shared reset level, wells on the level, latch common node   1.72 mV, +0.30 mV
 reset, 240 kohm preamp loads, all 30 samples
+200 kohm preamp loads                                       1.76 mV, +0.35 mV
+Latch clocked by the logic half a clock after the preamp,   1.13 mV, -0.19 mV
+24 um / 1 um latch inputs, 8 um / 1 um and 4 um / 0.5 um
+cross-coupled pairs (present cells)
 ==========================================================  =================
 
-The present cells differ from the last build only in the preamp loads
-(200 kohm), which have no mismatch run yet. The sink-loaded preamp with a
-PMOS latch was stopped after its first two
-samples (6.0 and -2.4 mV, then 8.0 and -5.8 mV with rhigh loads), see Preamp
-loads with current sinks.
+The present figure comes from ``signoff sim signoff/leewaytune.toml offset
+--corner tt --samples 30``, and all 30 samples ran to their end. Two trials on
+top of the present cells were not taken (Split of the offset). The sink-loaded
+preamp with a PMOS latch was stopped after its first two samples (6.0 and
+-2.4 mV, then 8.0 and -5.8 mV with rhigh loads), see Preamp loads with current
+sinks.
+
+Split of the offset
+-------------------
+
+To see which side is left, every sample of the present run was rerun once at
+the nominal amplitude and the held difference read just before ``pre`` rises.
+That difference has a sigma of 0.30 mV over the 30 seeds, and a straight-line
+fit of each sample's offset against it has a slope of -3.15 mV per mV
+(correlation -0.82). So the detectors contribute about 0.95 mV at the output
+amplitude and the comparator the remaining 0.67 mV. The kit gives the lv PMOS
+2.2 mV um of threshold sigma and 3.3 % um of current factor, so each 150 um2
+follower alone has about 0.2 mV, and the pair difference explains the whole
+0.30 mV.
+
+The comparator alone, with both inputs on 2 pF holds charged to 0.29 V and
+frozen 0.5 us before ``pre`` (seeds 1 to 10, tt), read 0.54 mV sigma with the
+former cell and 0.27 mV with the present one. In its worst seed the latch's
+turn-on pulled the preamp outputs 2.3 mV apart just as it fired. 1 pF on each
+preamp output gave 0.20 mV there, but it also slows the preamp to about
+260 ns, which moves the aux comparator's sampling instant and needs the finder
+re-checked, so it was not taken.
+
+Larger followers cut the held difference but also the hold's gain to the
+amplitude (nominal tt runs at two amplitudes 1 % apart, held value just before
+``pre``):
+
+=============================================  ==========  ===============
+Detector                                       Hold gain   Hold (mV)
+=============================================  ==========  ===============
+15 um / 10 um follower, 4 pF coupling (now)    0.447       234
+15 um / 10 um, 8 pF coupling                   0.468       234
+30 um / 20 um, 8 pF coupling                   0.328       252
+30 um / 20 um, 16 pF coupling                  0.359       251
+60 um / 10 um, 8 pF coupling                   0.288       278
+15 um / 10 um, 4 pF coupling, 1 pF hold        0.469       222
+15 um / 10 um, 4 pF coupling, 4 pF hold        0.408       249
+=============================================  ==========  ===============
+
+The 30 um / 20 um follower with 8 pF coupling halves the followers' term, but
+the lower gain lifts every other term by a third. Its ``offset`` run was stopped
+after 12 samples at a sigma of 1.20 mV and a mean of +1.70 mV, so it was not
+taken. A smaller hold raises the gain but lets the preamp's turn-on shrink the
+held difference further, and a larger one does the reverse, so the product
+stays between 0.32 and 0.37 over 1 to 4 pF.
 
 Open items
 ----------
 
-- The offset sigma is 1.72 mV against 0.9 mV (design 0.75 mV). The hold's
+- The offset sigma is 1.13 mV against 0.9 mV (design 0.75 mV), with the
+  detectors now the larger part (Split of the offset). The paragraph below
+  was written for the former comparator, whose latch dominated then. The hold's
   gain to the output amplitude is only 0.44 at tt (0.27 to 0.54 over the
   corners), so every millivolt between the holds counts as more than two
   millivolts of amplitude. A weak-inversion follower that has acquired two

@@ -309,3 +309,18 @@ crossing the switching point of the standard-cell inverter that makes
 ``clkd``. So the trap is not cured by one more inverter of our own, and the
 cell was put back. Both delay lines need an edge that crosses the standard
 cell's threshold fast before the leg change can be taken.
+
+Both delay lines are now gone from the standard cells' inputs. The comparators
+take their latch clock from the logic half a clock after the preamp enable, so
+their RC is removed. In the non-overlap cell each RC leg now drives two
+inverters of our own, the first with 10 fF and the second with 5 fF on its
+output, and the second hands the standard cells an edge as sharp as their own.
+A standalone run of the cell into 100 fF per phase (nominal passives) gives a
+gap of 7.0 ns and a sample pulse of 6.9 ns at tt, 6.3 and 6.2 ns at ff, 1.32 V,
+-40 degC, and 8.9 and 8.7 ns at ss, 1.08 V, -40 degC.
+
+We first tried chains of six kit delay cells (``sg13g2_dlygate4sd3_1``) in each
+leg, for a gap of 1.5 to 2.8 ns. The master bench then stopped at its initial
+time point at fast_cold and 0.6 ns after a falling clock edge at 72.0 us at
+slow_hot, and the whole circuit at tt stopped 1 ns after a falling clock edge
+at 178.0 us, so the chains were not kept.
