@@ -13,8 +13,8 @@ ven en 0 pwl(0 0 3.3u 0 3.305u {vdd})
 * Comparator answers
 * aux reads 1 0 0 1 at the coarse strobes (trim 6), then is a square at the
 * tone frequency for the phase samples. The logic reads it positive in slots
-* 1 to 3, which puts every release on a rising clock edge, the first at
-* 107.2 us after en. cmp alternates 1 0 1 0 1 at the fine reads (code 10).
+* 1 to 3, which puts every release on a falling clock edge, the first at
+* 106.7 us after en. cmp alternates 1 0 1 0 1 at the fine reads (code 10).
 vauxcoarse auxcoarse 0 pwl(0 0 20u 0 20.005u {vdd} 28u {vdd} 28.005u 0 48u 0 48.005u {vdd})
 vauxtone auxtone 0 pulse(0 {vdd} 1.2u 5n 5n 2.495u 5u)
 baux aux 0 v = time < 60u ? v(auxcoarse) : v(auxtone)

@@ -29,7 +29,12 @@ xpdref tap holdref pdrst pdrstb pdacq pdacqb pdlevel ibpdr vdd vss peak_detector
 xcmp holdref holdout strobe latch cmpout ibcmp vdd vss comparator
 
 * aux comparator
-xamux hold href tonep tonen auxsel auxselb auxp auxn vdd vss cmp_mux
+* The tone reaches the aux comparator through 40 kOhm, which with the preamp's input capacitance
+* places the tone sample of each decision 146 to 179 ns before the aux latch clock over the
+* corners. The finder's release offset counts on that lag.
+xlagrp tonep tlagp vss rppd w=0.5u l=76u
+xlagrn tonen tlagn vss rppd w=0.5u l=76u
+xamux hold href tlagp tlagn auxsel auxselb auxp auxn vdd vss cmp_mux
 xaux auxp auxn astrobe alatch auxout ibaux vdd vss comparator
 
 * logic boundary

@@ -32,13 +32,13 @@ Subcircuit                Ports
 ``opamp_int``             ``inp inn out ib vdd vss``
 ``biquad``                ``sigp sign tonep tonen mux muxb outp outn vtune sh0 sh1 sh2 sh3 vcm ib1 ib2 vdd vss``
 ``cap_bank``              ``left right b0 b1 b2 b3 b4 half cref vss``
-``master``                ``vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr intout vdd vss``
+``master``                ``vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr hold href vdd vss``
 ``nonoverlap``            ``clk p1 p1b p2 p2b ps vdd vss``
-``peak_detector``         ``in hold rst rstb acq acqb ib vdd vss``
+``peak_detector``         ``in hold rst rstb acq acqb level ib vdd vss``
 ``divider``               ``p n tap out out_matched vss``
-``comparator``            ``inp inn clk out ib vdd vss``
+``comparator``            ``inp inn pre lat out ib vdd vss``
 ``cmp_mux``               ``ap an bp bn sel selb outp outn vdd vss``
-``bias``                  ``ibias en enb calon vcm vref vtop ib_oa1 ib_oa2 ib_int ib_fol ib_buft ib_bufr ib_pdo ib_pdr ib_cmp ib_aux vdd vss``
+``bias``                  ``ibias en enb calon vcm vref vtop ib_oa1 ib_oa2 ib_int ib_fol ib_buft ib_bufr ib_pdo ib_pdr ib_cmp ib_aux pdlevel vdd vss``
 ``leewaytune``            top level, pins as in the README
 ========================  ==============================================================
 
@@ -71,7 +71,9 @@ integrator in the pulse ``ps`` after p1 while ``lock`` is high, and drives
 ``vtune`` through a unity follower. ``rst`` high shorts the integrator and
 ``byp`` high bypasses the replica's NMOS.
 
-``comparator`` resets while ``clk`` is low, decides on the rising edge, and
-holds ``out`` (high when ``inp`` > ``inn``) until the next rising edge.
+``comparator`` runs its preamp while ``pre`` is high, resets its latch while
+``lat`` is low, decides on the rising edge of ``lat``, and holds ``out`` (high
+when ``inp`` > ``inn``) until the next rising edge of ``lat``. The logic raises
+``lat`` half a clock after ``pre``.
 ``cmp_mux`` passes ``ap``/``an`` while ``sel`` is low and ``bp``/``bn`` while
 it is high.

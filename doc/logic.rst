@@ -119,9 +119,10 @@ periods, and ``alatch`` rises on the ten falling edges in between. Slot k of
 the tone is cycle 60 + k, and the same slot recurs at every cycle whose count
 is k modulo 5. The slave output lags the tone by 90° at f0, so its peak falls
 on the tone's falling zero crossing, and that crossing is what we look for.
-The aux comparator decides on the tone as it was d = 50 to 150 ns after
-``alatch`` rises (the preamp's lag plus the latch's decision time). The sample
-of a slot is therefore taken 0.55 to 0.65 us after the slot's rising edge.
+The aux comparator decides on the tone as it was d = 100 to 200 ns before
+``alatch`` rises, because its preamp's input capacitance sits behind 40 kohm on
+each tone line. The sample of a slot is therefore taken 0.3 to 0.4 us after
+the slot's rising edge.
 
 The tone is positive for half a period, 2.5 cycles, so each period shows a run
 of two or three positive slots, and the run's length tells us more than its
@@ -133,9 +134,9 @@ position alone:
   after that sample.
 
 Either way the crossing is known within half a cycle. The release is placed
-``RELEASE_HALVES`` (6) half cycles after the edge of slot L for a run of
+``RELEASE_HALVES`` (5) half cycles after the edge of slot L for a run of
 three, and one half cycle later for a run of two. In half cycles from the
-edge of slot 0 that is ``release_half`` = (2L + 6 + 1 for a run of two) modulo
+edge of slot 0 that is ``release_half`` = (2L + 5 + 1 for a run of two) modulo
 10, and every fine step releases in the same half-cycle slot.
 
 A sample within about 50 ns of a crossing can come out either way, and only
@@ -154,34 +155,29 @@ The logic then stops at cycle 80 with ``mux`` 0 and ``cal_on`` 0, code 16,
 ``half`` 0 and the trim it found, and ``ready`` stays low. The master keeps
 tracking, so the filter runs master-tuned and the fault shows as ``ready`` low.
 
-Here is a worked example with d = 0.1 us and the falling crossing 3.3 us after
-the edge of slot 0. The samples fall at 0.6, 1.6, 2.6, 3.6 and 4.6 us and the
-tone is positive from 0.8 to 3.3 us, so slots 1 and 2 read 1 in both periods
-(0 1 1 0 0). The run of two ends at slot 2, which gives ``release_half`` =
-(4 + 6 + 1) modulo 10 = 1. The release therefore comes on the falling edge
-half a cycle into slot 0, 5.5 us after the edge of slot 0 and 2.2 us after the
-output peak. In the fine steps this is cycle 25.5 of each step.
+Here is a worked example with d = 0.15 us and the falling crossing 3.3 us
+after the edge of slot 0. The samples fall at 0.35, 1.35, 2.35, 3.35 and
+4.35 us and the tone is positive from 0.8 to 3.3 us, so slots 1 and 2 read 1
+in both periods (0 1 1 0 0). The run of two ends at slot 2, which gives
+``release_half`` = (4 + 5 + 1) modulo 10 = 0. The release therefore comes on
+the rising edge of slot 0, 5.0 us after the edge of slot 0 and 1.7 us after
+the output peak. In the fine steps this is cycle 25.0 of each step.
 
-Had the crossing been at 3.62 us, the sample of slot 3 would have been 20 ns
+Had the crossing been at 3.36 us, the sample of slot 3 would have been 10 ns
 from it. If the first period read 0 1 1 1 0 and the second 0 1 1 0 0, the
 slots positive in both would be 0 1 1 0 0, a run of two ending at slot 2. That
-gives ``release_half`` = 1 as before, a release 5.5 us after the edge of slot 0
-and 1.88 us after the peak. If both periods had read slot 3 as 1, the run of
-three would give ``release_half`` = (6 + 6) modulo 10 = 2 and a release at
-6.0 us, 2.38 us after the peak.
+gives ``release_half`` = 0 as before, a release 5.0 us after the edge of slot 0
+and 1.64 us after the peak. If both periods had read slot 3 as 1, the run of
+three would give ``release_half`` = (6 + 5) modulo 10 = 1 and a release at
+5.5 us, 2.14 us after the peak.
 
-The release delay after the output peak is 2.5 us - d - u, where u (0 to 0.5 us)
-is the place of the crossing within its half cycle. The random zone widens u by
-50 ns at both ends. With d from 50 to 150 ns every release falls 1.80 to
-2.50 us after the peak. The wanted window, 1.5 to 2.25 us, is 0.75 us wide,
-while the half-cycle grid, the spread of d and the zone make 0.7 us, but the
-grid cannot move the range by less than 0.5 us. With ``RELEASE_HALVES`` = 6
-the range is centred 0.27 us late. With 5 it would be 1.30 to 2.00 us, which
-leaves the 1.5 us end of the bench's window, and with 7 it would pass 2.5 us,
-so 6 is the only offset that fits. The detection sweep (the Detection sweep
-document) supports the late side: at tt the trip error stays within -0.03 to
-+0.09 % from 1.75 to 2.5 us, against -0.47 % at 1.25 us, and at slow_cold it
-is -0.41 to -0.72 % over 1.75 to 2.5 us and -0.84 % at 1.25 us.
+The release delay after the output peak is 2.0 us + d - u, where u (0 to
+0.5 us) is the place of the crossing within its half cycle. The random zone
+widens u by 50 ns at both ends. With d from 100 to 200 ns every release falls
+1.56 to 2.24 us after the peak, inside the wanted window of 1.5 to 2.25 us.
+The grid moves the range in 0.5 us steps only, so the lag on the tone lines
+is what centres it. Without the 40 kohm the lag was about 50 ns, and the range
+would have started at about 1.50 us, on the edge of the bench's window.
 
 Fine step
 ~~~~~~~~~
@@ -216,9 +212,9 @@ cycle 281 at the latest, which is why ``ready`` waits for cycle 282. From
 each decision to the next release the master has 28.5 us to settle on the new
 trial code.
 
-For the first example above (r = 1) the first fine step releases at cycle
-105.5, freezes at 115.5, turns the preamp on at 116.0, clocks the latch at
-116.5, reads and decides at 117.0 and resets the detectors at 117.5.
+For the first example above (r = 0) the first fine step releases at cycle
+105.0, freezes at 115.0, turns the preamp on at 115.5, clocks the latch at
+116.0, reads at 116.5, and decides and resets the detectors at 117.0.
 
 Half-cycle outputs
 ------------------
@@ -262,7 +258,7 @@ Parameters
 Parameter       Default  Meaning
 ==============  =======  ===================================================
 COARSE_CODE     13       bank code during the coarse search (``half`` set)
-RELEASE_HALVES  6        half cycles from the edge of the last of three
+RELEASE_HALVES  5        half cycles from the edge of the last of three
                          positive tone slots to the peak-detector release
 ==============  =======  ===================================================
 
@@ -293,8 +289,7 @@ the checks, each counted in ``failures``:
 - release on the half-clock grid and inside the window (``WINDOW_MIN`` 1.5 us
   and ``WINDOW_MAX`` 2.5 us after the output peak). A release after 2.25 us,
   the end of the detectors' first window, is counted in ``late_releases``
-  (1050 in ``make logic-figures``) and listed in ``signoff/pending``, not
-  failed
+  (0 in ``make logic-figures``), listed but not failed
 - ``pd_acq`` rising with the release, 10.0 us of acquisition, the strobe
   0.5 us after the freeze and 1.0 us high, ``latch`` rising 0.5 us after the
   strobe and falling with it, ``pd_rst`` rising at least 1.0 us after the
@@ -318,10 +313,10 @@ no tone, aux low or high           ``ready`` stays low, code 16, trim found, ``m
 five patterns no tone can make     periods two slots apart, four positive slots, two runs, an inner
                                    slot flipped, a slot flipped away from the run: no phase
 en low mid-search                  outputs return to reset at once, and the next run is exact
-tone phase sweep at d = 0.05 us    360 phases in 1° steps with random trim and code: no phase lost,
+tone phase sweep at d = 0.1 us     360 phases in 1° steps with random trim and code: no phase lost,
                                    every release in the window, all ten release slots used, and
                                    runs with differing periods met
-tone phase sweep at d = 0.15 us    the same at the other end of the latch delay
+tone phase sweep at d = 0.2 us     the same at the other end of the aux lag
 =================================  ================================================================
 
 The tone phase of the sweeps is that of ``tonep`` - ``tonen`` at the start of
@@ -401,24 +396,24 @@ layout (flow), with the files as they are here.
 Figure                       Value     Run
 ===========================  ========  ======================================================
 failures                     0         ``make logic-figures`` and ``make logic-gate-figures``
-release_delay_d50_min_us     1.903     ``make logic-figures``, sweep at d = 0.05 us
-release_delay_d50_max_us     2.486     ``make logic-figures``, sweep at d = 0.05 us
-release_delay_d150_min_us    1.806     ``make logic-figures``, sweep at d = 0.15 us
-release_delay_d150_max_us    2.389     ``make logic-figures``, sweep at d = 0.15 us
+release_delay_lag100_min_us  1.556     ``make logic-figures``, sweep at d = 0.1 us
+release_delay_lag100_max_us  2.139     ``make logic-figures``, sweep at d = 0.1 us
+release_delay_lag200_min_us  1.653     ``make logic-figures``, sweep at d = 0.2 us
+release_delay_lag200_max_us  2.236     ``make logic-figures``, sweep at d = 0.2 us
 unknown_outputs              0         ``make logic-figures`` and ``make logic-gate-figures``
 coarse_rounding_misses       0         ``make logic-figures`` and ``make logic-gate-figures``
 violations                   0         ``make flow-figures``, density rules left out
-setup_slack_slow_ns          298.409   ``make flow-figures``
-hold_slack_slow_ns           0.575     ``make flow-figures``
-setup_slack_fast_ns          299.225   ``make flow-figures``
-hold_slack_fast_ns           0.122     ``make flow-figures``
+setup_slack_slow_ns          298.494   ``make flow-figures``
+hold_slack_slow_ns           0.599     ``make flow-figures``
+setup_slack_fast_ns          299.258   ``make flow-figures``
+hold_slack_fast_ns           0.130     ``make flow-figures``
 ready_us                     283.204   ``make cosim-figures``, from ``en`` rising
-release_us                   107.204   ``make cosim-figures``, first release from ``en``
+release_us                   106.704   ``make cosim-figures``, first release from ``en``
 acquire_us                   10        ``make cosim-figures``
 ===========================  ========  ======================================================
 
 Each sweep met the random zone in 70 of its 360 runs, and the two periods
-differed in 40 runs at d = 0.05 us and in 31 at d = 0.15 us, with no phase
+differed in 40 runs at d = 0.1 us and in 31 at d = 0.2 us, with no phase
 lost.
 
 The planted fault ``tests/faults/logic_half_lsb.patch`` leaves ``half`` low at

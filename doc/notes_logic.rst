@@ -102,11 +102,18 @@ gives 1.75 to 2.43 us over both sweeps, and 2.0 us would give 1.25 to
 0.29 us for the other. The release offset is the parameter ``RELEASE_HALVES``
 should the detection sweep favour the earlier range.
 
-The separate latch clock (next section) moved every aux sample about 0.4 us
-later, and 2.5 us then gave 1.31 to 1.99 us, under the window. The offset is
-now 3.0 us (``RELEASE_HALVES`` 6), which gives 1.81 to 2.49 us at d = 50 and
-150 ns. Half a cycle more would pass 2.5 us, so no other offset fits, and
-1050 releases of the two sweeps are late.
+The separate latch clock (next section) moved every aux sample half a cycle
+later, to the latch clock, and the decision now reflects the tone a little
+before that edge, by the preamp's lag. We first assumed a decision 50 to
+150 ns after the latch clock and moved the offset to 3.0 us, which gave 1.81
+to 2.49 us with 1050 late releases. A run of the aux path alone (no resistor on the
+tone lines, nominal devices, the tone's crossing bisected against one latch
+edge) then showed the decision 47 to 53 ns before the edge at tt, fast_hot
+and slow_cold, which would have put releases up to 2.6 us. With 40 kohm on
+each tone line the preamp's input capacitance makes the lag 146 to 179 ns
+over the five corners, and the offset is back at 2.5 us (``RELEASE_HALVES``
+5). The logic bench sweeps the lag at 100 and 200 ns and gives 1.56 to
+2.24 us, with no late release.
 
 Comparator latch fired on an unsettled preamp
 ---------------------------------------------

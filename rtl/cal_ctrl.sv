@@ -12,7 +12,7 @@
 
 module cal_ctrl #(
   parameter int COARSE_CODE = 13,
-  parameter int RELEASE_HALVES = 6
+  parameter int RELEASE_HALVES = 5
 ) (
   input  logic       clk,
   input  logic       en,
@@ -93,9 +93,10 @@ module cal_ctrl #(
   // The release comes RELEASE_HALVES half cycles after the edge of the last
   // slot of a run of three, and half a cycle later after a run of two. Its
   // half-cycle slot in the tone period is release_half. The aux latch clock
-  // rises half a cycle into each slot and the latch decides on the tone as it
-  // was 50 to 150 ns after that, so with the default of 3.0 us every release
-  // falls 1.81 to 2.49 us after the output peak. Half a cycle less or more
+  // rises half a cycle into each slot, and its decision reflects the tone as
+  // it was 100 to 200 ns earlier (the preamp's input capacitance behind
+  // 40 kohm on each tone line), so with the default of 2.5 us every release
+  // falls 1.56 to 2.24 us after the output peak. Half a cycle less or more
   // would leave the window.
   logic [9:0] tone_sign;
   logic [4:0] first_period, second_period, both_positive;

@@ -30,12 +30,12 @@ define logic_figure
 	grep -E '^$(3) = [0-9]+$$' $(2) || { cat $(2) >&2; echo "$(1) printed no $(3)" >&2; exit 1; }
 endef
 
-# The tone-phase sweeps print the range of release delays at both aux
-# latch delays, four lines in all, and two listed counts that do not fail:
+# The tone-phase sweeps print the range of release delays at both ends of
+# the aux lag, four lines in all, and two listed counts that do not fail:
 # trims that missed the nearest step by the search's own rounding, and
 # releases after the detectors' first window.
 define logic_delays
-	grep -E '^release_delay_d[0-9]+_(min|max)_us = [0-9.]+$$' $(1) | grep -c . | grep -qx 4 \
+	grep -E '^release_delay_lag[0-9]+_(min|max)_us = [0-9.]+$$' $(1) | grep -c . | grep -qx 4 \
 	    || { cat $(1) >&2; echo "$(1) has no release delay range" >&2; exit 1; }; \
 	grep -E '^release_delay_' $(1); \
 	grep -E '^(coarse_rounding_misses|late_releases) = [0-9]+$$' $(1) | grep -c . | grep -qx 2 \

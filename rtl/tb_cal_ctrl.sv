@@ -32,7 +32,7 @@ module tb_cal_ctrl;
 
   // The release comes this many half cycles after the edge of the last of
   // three positive tone samples
-  localparam int RELEASE_HALVES = 6;
+  localparam int RELEASE_HALVES = 5;
 
   // cmp carries the decision only in this span after the strobe rises, in ns,
   // and the opposite outside it, so that a read at the wrong time shows
@@ -60,7 +60,8 @@ module tb_cal_ctrl;
   // Model state
   real trim_true, code_true;
   real tone_zero;
-  real aux_delay = 100.0;
+  real aux_lag = 150.0;
+  localparam real AUX_OUT = 20.0;
   int aux_mode;
   logic [9:0] aux_pattern;
   int unsigned zone_seed;
@@ -154,7 +155,8 @@ module tb_cal_ctrl;
   // Aux comparator
   // In the coarse search it signs the integrator after the open-loop
   // transfer, poly against the switched-capacitor target. In lock it signs
-  // tonep - tonen as it was aux_delay after the latch clock rises. Every latch
+  // tonep - tonen as it was aux_lag before the latch clock rises, and answers
+  // AUX_OUT after that edge. Every latch
   // edge needs a preamp that has been on for half a cycle.
   int alatch_edges;
   real astrobe_time;
@@ -174,7 +176,7 @@ module tb_cal_ctrl;
       target_pct = COARSE_OFFSET_PCT - BANK_LSB_PCT * (real'(code) + 0.5 * half - COARSE_CODE - 0.5);
       answer = poly_pct > target_pct;
     end else begin
-      sampled = $realtime + aux_delay;
+      sampled = $realtime - aux_lag;
       case (aux_mode)
         AUX_TONE:
           if (crossing_distance(sampled) < ZONE) begin
@@ -188,7 +190,7 @@ module tb_cal_ctrl;
       if (tone_samples < 10) aux_given[tone_samples] = answer;
       tone_samples++;
     end
-    aux <= #(aux_delay) answer;
+    aux <= #(AUX_OUT) answer;
   end
 
   // Peak detectors
@@ -545,15 +547,15 @@ module tb_cal_ctrl;
     #(2000);
   endtask
 
-  // Tone phase in 1 degree steps at one aux latch delay
-  task automatic sweep(input real delay, input int unsigned seed);
+  // Tone phase in 1 degree steps at one aux lag
+  task automatic sweep(input real lag, input int unsigned seed);
     int unsigned values_seed;
     bit [9:0] slots_seen;
     int zone_runs, ambiguous_runs, lost;
     int zone_before;
     real trim_model, code_model;
 
-    aux_delay = delay;
+    aux_lag = lag;
     zone_seed = seed;
     values_seed = seed + 1;
     delay_min = 1.0e9;
@@ -566,19 +568,19 @@ module tb_cal_ctrl;
       trim_model = ($urandom(values_seed) % 1600) / 100.0 - 0.005;
       code_model = ($urandom(values_seed) % 3200) / 100.0 - 0.005;
       zone_before = zone_samples;
-      calibrate($sformatf("d %.0f ns, phase %0d deg", delay, deg), trim_model, code_model, AUX_TONE, deg);
+      calibrate($sformatf("lag %.0f ns, phase %0d deg", lag, deg), trim_model, code_model, AUX_TONE, deg);
       if (last_slot >= 0) slots_seen[last_slot] = 1'b1;
       if (zone_samples != zone_before) zone_runs++;
       if (last_ambiguous) ambiguous_runs++;
       if (last_lost) lost++;
     end
-    case_name = $sformatf("sweep at d %.0f ns", delay);
+    case_name = $sformatf("sweep at lag %.0f ns", lag);
     check(slots_seen == 10'h3ff, $sformatf("release slots seen %b", slots_seen));
     check(ambiguous_runs > 0, "no run with differing periods");
-    $display("sweep at d = %.0f ns: %0d runs with a sample in the zone, %0d with differing periods, %0d phases lost",
-             delay, zone_runs, ambiguous_runs, lost);
-    $display("release_delay_d%0d_min_us = %.3f", $rtoi(delay), delay_min / 1000.0);
-    $display("release_delay_d%0d_max_us = %.3f", $rtoi(delay), delay_max / 1000.0);
+    $display("sweep at lag %.0f ns: %0d runs with a sample in the zone, %0d with differing periods, %0d phases lost",
+             lag, zone_runs, ambiguous_runs, lost);
+    $display("release_delay_lag%0d_min_us = %.3f", $rtoi(lag), delay_min / 1000.0);
+    $display("release_delay_lag%0d_max_us = %.3f", $rtoi(lag), delay_max / 1000.0);
   endtask
 
   // en dropped in the middle of a search
@@ -629,9 +631,9 @@ module tb_cal_ctrl;
     drop_en("en low in the fine search", 163, 2700.0);
     calibrate("after en low in the fine search", 2.7, 26.9, AUX_TONE, 295.0);
 
-    // Tone phase sweeps at both ends of the aux latch delay
-    sweep(50.0, 32'd1201);
-    sweep(150.0, 32'd2003);
+    // Tone phase sweeps at both ends of the aux lag
+    sweep(100.0, 32'd1201);
+    sweep(200.0, 32'd2003);
 
     $display("coarse_rounding_misses = %0d", rounding_misses);
     $display("late_releases = %0d", late_releases);
