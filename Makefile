@@ -72,6 +72,11 @@ signoff-layout: layout
 all calibration-tt crossings tone-phase-run drift-run thd-band-top: layout
 check: signoff-layout
 
+# lag of the aux comparator's tone decision behind its latch clock, every corner
+.PHONY: aux-lag
+aux-lag:
+	$(PYTHON) benches/aux_lag.py
+
 # detector hold gain and comparator preamp gain at the strobe's hold level, every corner
 .PHONY: detection-gains
 detection-gains:

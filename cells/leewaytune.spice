@@ -30,7 +30,7 @@ xcmp holdref holdout strobe latch cmpout ibcmp vdd vss comparator
 
 * aux comparator
 * The tone reaches the aux comparator through 40 kOhm, which with the preamp's input capacitance
-* places the tone sample of each decision 146 to 179 ns before the aux latch clock over the
+* places the tone sample of each decision 145 to 178 ns before the aux latch clock over the
 * corners. The finder's release offset counts on that lag.
 xlagrp tonep tlagp vss rppd w=0.5u l=76u
 xlagrn tonen tlagn vss rppd w=0.5u l=76u
