@@ -104,17 +104,18 @@ should the detection sweep favour the earlier range.
 
 The separate latch clock (next section) moved every aux sample half a cycle
 later, to the latch clock, and the decision now reflects the tone a little
-before that edge, by the preamp's lag. We first assumed a decision 50 to
-150 ns after the latch clock and moved the offset to 3.0 us, which gave 1.81
-to 2.49 us with 1050 late releases. The aux path alone (the deck of
-``benches/aux_lag.py`` with no resistor on the tone lines, nominal devices, the tone's crossing bisected against one latch
-edge) then showed the decision 47 to 53 ns before the edge at tt, fast_hot
-and slow_cold, which would have put releases up to 2.6 us. With 40 kohm on
-each tone line the preamp's input capacitance makes the lag 145 to 178 ns
-over the five corners (``make aux-lag``: 159 ns at tt, 174 at slow_cold, 178
-at slow_hot, 146 at fast_cold and 145 at fast_hot), and the offset is back at 2.5 us (``RELEASE_HALVES``
-5). The logic bench sweeps the lag at 100 and 200 ns and gives 1.56 to
-2.24 us, with no late release.
+before that edge, by the preamp's lag. We first assumed a decision 50 to 150
+ns after the latch clock and moved the offset to 3.0 us, which gave 1.81 to
+2.49 us with 1050 late releases. The aux path alone (the deck of
+``benches/aux_lag.py`` with no resistor on the tone lines, nominal devices,
+the tone's crossing bisected against one latch edge) then showed the decision
+47 to 53 ns before the edge at tt, fast_hot and slow_cold, which would have
+put releases up to 2.6 us. With 40 kohm on each tone line the preamp's input
+capacitance makes the lag 145 to 178 ns over the five corners (``make
+aux-lag``: 159 ns at tt, 174 at slow_cold, 178 at slow_hot, 146 at fast_cold
+and 145 at fast_hot), and the offset is back at 2.5 us (``RELEASE_HALVES`` 5).
+The logic bench sweeps the lag at 100 and 200 ns and gives 1.56 to 2.24 us,
+with no late release.
 
 Comparator latch fired on an unsettled preamp
 ---------------------------------------------
