@@ -27,9 +27,8 @@ been made is marked as open, and the matching item stands in
      - serious
      - NMOS of every string grouped at its virtual-ground end, and the
        master's virtual ground placed rho x 100 mV / 2 below VCM.
-     - ``calibration`` prints the final code at every corner (README).
-       Open: slow_cold stops before ready, and the master's dynamic error
-       still moves the trim down.
+     - ``calibration`` prints the final code at every corner (README): 18
+       to 21, each with the trim on the rule's nearest step. Met.
    * - 2
      - The tune range ignored the NMOS beta's temperature slope, so at
        fast_cold the NMOS took 93 mV of swing at 0.03 V overdrive and THD
@@ -197,19 +196,16 @@ been made is marked as open, and the matching item stands in
      - Whole circuit with the extracted core (``signoff run``, tone at 18
        degrees): trim against ``trim_rule`` tt 8 / 7.91, slow_hot 2 / 2.44,
        fast_cold 15 / 14.95, fast_hot 14 / 13.86, each the rule's nearest
-       step. slow_cold stops before its trim is read (row 23); a hand run of
-       the whole-circuit deck there, stopped at 55 us before the detection
-       changes were merged, gave 3 against 3.14. thd, noise,
-       stability and master now run at the trim the circuit chooses. Met
-       where the corner runs to its end.
+       step, and slow_cold chose 3 against 3.14. thd, noise, stability and
+       master run at the trim the circuit chooses. Met.
    * - 22
      - The fine search's threshold moved over the corners (near -6.5 % at
        fast_cold, +2 % at slow_hot).
      - serious
      - Rows 18 to 20.
-     - ``calibration`` at every corner, extracted core (``signoff run``):
-       tt -0.58 %, slow_hot +2.07 %, fast_cold -0.31 %, fast_hot -1.16 %.
-       Open while slow_cold stops (row 23).
+     - ``calibration`` at every corner, extracted core (``signoff sim``):
+       tt -0.58 %, slow_cold -0.07 %, slow_hot -0.07 %, fast_cold +0.01 %,
+       fast_hot -1.32 %. Met.
    * - 23
      - Time-step failures at comparator decisions stopped the whole circuit
        and two offset samples.
@@ -218,12 +214,12 @@ been made is marked as open, and the matching item stands in
        deck, damping capacitors on the latch nodes, a reset switch on the
        latch's common node, wire loads on the master's sample line, and 1 pF
        on the bias pin in the whole-circuit deck.
-     - All 30 offset samples at tt run to their end, and sample 1 moved by
-       0.016 mV at half the time step. slow_hot now runs to its end. slow_cold
-       stops at 27.0 us without the bias pin's 1 pF and at 59.0 us with it,
-       both times 7 ns after a falling clock edge with the step collapsed on
-       ``ibias``, and one offset sample at fast_hot stopped at the latch
-       decision. Open.
+     - All 30 offset samples at tt run to their end, and sample 1 gives
+       0.695 mV at the bench's 5 ns step and at 2.5 ns, with every bisection
+       decision the same. Every calibration corner runs to its end since
+       row 32's fix. One offset sample at fast_hot stopped at the latch
+       decision with the former comparator, and that run is not repeated.
+       Open.
    * - 24
      - The slave's fitted Q is 0.736 to 0.743, and a right-half-plane zero
        near 5 MHz shortens the stopband.
@@ -237,8 +233,8 @@ been made is marked as open, and the matching item stands in
        0.7061 to 0.7124 and f0 198.6 to 200.3 kHz over the five corners, and
        the stopband 0.9 to 2.6 dB above an ideal second order at 5 MHz
        (was 1.9 to 5.0 dB). ``calibration`` prints ``q_fit`` and
-       ``f0_fit_khz``. Met on these runs, and open until the whole circuit
-       prints them at every corner.
+       ``f0_fit_khz``. The whole circuit at the five corners (extracted core)
+       gives Q 0.7071 to 0.7127 and f0 197.1 to 200.0 kHz. Met.
    * - 25
      - A decision that cleared a bit left the bank at that code until the
        next step, up to 4 us, kicking the master by up to -10 %.
@@ -307,7 +303,9 @@ been made is marked as open, and the matching item stands in
      - Each non-overlap leg is six kit delay cells, and each comparator's
        latch takes its own clock (``latch``, ``alatch``) from the logic half
        a clock after its preamp enable, so no RC edge reaches a standard cell.
-     - Calibration at every corner runs to its end. Open (README).
+     - Calibration at every corner runs to its end, and at slow_cold also
+       with the tone at 0 and 36 degrees (-0.34 and -0.37 %, code 20, trim
+       3). ``signoff sim``, extracted core. Met.
    * - 33
      - The offset budget was worked at the holds, but an offset at the
        comparator's inputs counts 2.79 times at the output amplitude, and the

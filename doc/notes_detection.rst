@@ -118,17 +118,18 @@ Results
 -------
 
 All figures are schematic. The offset comes from ``signoff sim
-signoff/leewaytune.toml offset --corner tt --samples 30``, made before the
-preamp loads went from 240 to 200 kohm, and all 30 samples ran to their end.
-The gains come from ``make detection-gains`` and the trip error from
-``benches/detection_sweep.py`` (Detection sweep), both at nominal devices with
-the present cells.
+signoff/leewaytune.toml offset --corner tt --samples 30`` with the present
+cells, and all 30 samples ran to their end. The gains come from ``make
+detection-gains`` and the trip error from ``benches/detection_sweep.py``
+(Detection sweep), both at nominal devices with the former comparator, whose
+latch fired about 200 ns after the preamp. The preamp and the detectors are
+unchanged since, but neither run has been repeated.
 
 =====================================================  =======================
 Figure                                                 Value
 =====================================================  =======================
-``offset`` bench, sigma of 30 mismatch samples, tt     1.72 mV (unmet)
-``offset`` bench, mean of the same samples             +0.30 mV
+``offset`` bench, sigma of 30 mismatch samples, tt     1.13 mV (unmet)
+``offset`` bench, mean of the same samples             -0.19 mV
 =====================================================  =======================
 
 The gains at each corner follow (``make detection-gains``). The hold gain is
@@ -149,21 +150,24 @@ fast_cold   0.51       93           297          10.4         892     555
 fast_hot    0.27       61           148          4.4          708     571
 ==========  =========  ===========  ===========  ===========  ======  ======
 
-With the present cells the whole circuit calibrates at tt and at fast_hot
-(``signoff sim signoff/leewaytune.toml calibration --corner tt``, and
-``--corner fast_hot``, schematic, nominal devices):
+With the present cells the whole circuit calibrates at every corner
+(``signoff sim signoff/leewaytune.toml calibration --corner NAME``, extracted
+slave core, nominal devices, bench tone at 18 degrees):
 
-=========  ===========================  =============  ==========  ==========
-Corner     Corner after calibration     Code, trim     Ready       Supply
-=========  ===========================  =============  ==========  ==========
-tt         -0.25 % (199.5 kHz)          13, 5          283.5 us    344.3 uA
-fast_hot   -0.19 % (199.6 kHz)          11, 12         283.5 us    371.4 uA
-=========  ===========================  =============  ==========  ==========
+==========  ===========================  =============  ==========  ==========
+Corner      Corner after calibration     Code, trim     Ready       Supply
+==========  ===========================  =============  ==========  ==========
+tt          -0.58 % (198.85 kHz)         19, 8          283.5 us    412.9 uA
+slow_cold   -0.07 % (199.87 kHz)         21, 3          283.5 us    376.2 uA
+slow_hot    -0.07 % (199.86 kHz)         19, 2          283.5 us    388.2 uA
+fast_cold   +0.01 % (200.01 kHz)         21, 15         283.5 us    448.4 uA
+fast_hot    -1.32 % (197.36 kHz)         18, 14         283.5 us    444.4 uA
+==========  ===========================  =============  ==========  ==========
 
-
-The ``offset`` bench's own step was checked on sample 1 of the run above,
-rerun with the 5 ns step and tolerance halved to 2.5 ns: 2.897 mV became
-2.912 mV, a move of 0.016 mV.
+The ``offset`` bench's own step was checked on sample 1, rerun with the 5 ns
+step and tolerance halved to 2.5 ns. It read 0.695 mV both times, with every
+bisection decision the same. With the former comparator the same check moved
+it from 2.897 to 2.912 mV.
 
 Design notes
 ------------
