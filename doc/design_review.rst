@@ -351,7 +351,8 @@ been made is marked as open, and the matching item stands in
      - Fewer and cleaner edges (row 32), then simulator settings chosen
        against a tight reference on the master alone.
      - ``transient_cpu_min`` under 10 and ``.ci/run`` under 150 CPU minutes.
-       Open.
+       The calibration bench prints 33.4 to 38.2 CPU minutes a corner, and
+       the clean-clone ``.ci/run`` of 4ba9eaa took 388 CPU minutes. Open.
    * - 38
      - The stopband has a floor of -70 to -74 dB at 20 MHz against -80 dB
        for an ideal second order.
