@@ -37,10 +37,10 @@ corners of ``runs/crossings.toml``.
      - -40, 125
      - wcs
 
-The run below was made on commit a21b764, with the schematic slave core and
-the filter shape of today's tree, but before the detection and master
-changes and before the core was drawn (``signoff sim runs/crossings.toml
-startup stability thd noise master`` over the six corners, schematic).
+The run below was made on commit 801bf3c, with the extracted slave core, the
+present master and the non-overlap clock with its own inverters
+(``signoff sim runs/crossings.toml startup stability thd noise master`` over
+the six corners, the command of ``make crossings``).
 
 .. list-table::
    :header-rows: 1
@@ -51,36 +51,35 @@ startup stability thd noise master`` over the six corners, schematic).
      - Where
    * - thd
      - -60 dB
-     - -75.8 dB
+     - -77.0 dB
      - ss_bcs_cold
    * - noise
      - 100 uVrms
-     - 98.7 uVrms
+     - 99.0 uVrms
      - ss_bcs_hot
    * - OA1, OA2 phase margin
      - 55 degrees
-     - 80.9, 71.1 degrees
+     - 77.9, 69.4 degrees
      - fast_hot_low
    * - CMFB1, CMFB2 phase margin
      - 45 degrees
-     - 59.9, 56.8 degrees
+     - 59.2, 56.0 degrees
      - fast_hot_low
    * - master phase margin
      - 55 degrees
      - 96.9 degrees
-     - slow_cold
+     - ss_bcs_hot
    * - master overshoot
      - 15 %
-     - 30.7 % (ff_wcs_cold), 18.1 % (ss_bcs_cold)
-     - missed
+     - 3.77 % at the rule's trim, 4.89 % one trim lower
+     - ss_bcs_cold, ff_wcs_cold
    * - startup
      - 20 us
-     - 1.02 us
+     - 1.03 us
      - ff_wcs_hot
 
-The master missed at two crossings. That master bench held the trim at 8
-rather than the rule's step, and the master has since been changed (a
-200 kOhm low-pass ahead of vtune, the bench at the circuit's trim), which
-brought the five corners to 4.15 % or less. The crossings have not been
-repeated on the present tree, so the item stays in ``signoff/pending``
-(crossing_runs). Noise at ss_bcs_hot is the closest figure to its limit.
+Every figure is met at all six crossings. Noise at ss_bcs_hot is the closest
+to its limit, 1 % under it. On the earlier tree (commit a21b764, schematic
+core) the master missed at ff_wcs_cold (30.7 %) and ss_bcs_cold (18.1 %),
+with its bench held at trim 8 and before the 200 kOhm low-pass ahead of
+vtune.

@@ -8,9 +8,9 @@ at 0, 18 and 36 degrees, and at 18 degrees with the tone started 2.6 us late
 ``signoff sim signoff/leewaytune.toml calibration --corner tt`` and a
 ``tone_deg`` or ``tone_delay_us`` setting.
 
-The runs below were made on commit 231bd7a, with the schematic slave core,
-before the detection and coarse-search changes that followed it. They have
-not been repeated on the later tree.
+The runs below were made on commit 801bf3c, with the extracted
+slave core. The 18 degree row is the ``calibration`` row of the clean-clone
+``.ci/run`` of 4ba9eaa, whose circuit is the same.
 
 .. list-table::
    :header-rows: 1
@@ -23,30 +23,32 @@ not been repeated on the later tree.
      - q_fit
    * - 0 degrees
      - 19
-     - 5
+     - 8
      - 283.5
-     - -0.13 %
-     - 0.7151
+     - -0.578 %
+     - 0.7088
    * - 18 degrees
      - 19
-     - 5
+     - 8
      - 283.5
-     - -0.13 %
-     - 0.7151
+     - -0.577 %
+     - 0.7088
    * - 36 degrees
      - 19
-     - 5
+     - 8
      - 283.5
-     - -0.13 %
-     - 0.7151
+     - -0.576 %
+     - 0.7088
    * - 18 degrees, 2.6 us late
      - 19
-     - 5
+     - 8
      - 283.5
-     - -0.131 %
-     - 0.7151
+     - -0.582 %
+     - 0.7088
 
 Every run ended with the same code and trim, so the final vtune and corner
-agree to the last digit. The calibration bench prints no release times, so
-where each release fell is not read from these runs. The logic bench sweeps
-the release over every tone phase in 1 degree steps.
+agree within 0.006 %. On an earlier tree (commit 231bd7a, schematic core) the
+four runs also agreed, at -0.13 % with code 19 and trim 5. The calibration
+bench prints no release times, so where each release fell is not read from
+these runs. The logic bench sweeps the release over every tone phase in 1
+degree steps.

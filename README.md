@@ -59,7 +59,10 @@ The calibration bench also prints the fitted shape of the slave after calibratio
 search chose the rule's nearest trim step (`trim` against `trim_rule`: tt 8/7.91, slow_cold 3/3.14,
 slow_hot 2/2.44, fast_cold 15/14.95, fast_hot 14/13.86), so thd, noise, stability and master, which
 take that step, run at the trim the circuit chooses. slow_cold also calibrates with the tone at 0° and
-36° (-0.34 % and -0.37 %, code 20, trim 3, `signoff sim` of the same tree, extracted).
+36° (-0.34 % and -0.37 %, code 20, trim 3, `signoff sim` of the same tree, extracted), and tt
+with the tone at 0°, 36° and 2.6 µs late reads -0.58 % each time (`doc/tone_phase_run.rst`). The
+shortest benches at the six crossings of the specification's ranges all meet their rows
+(`doc/crossings.rst`).
 
 Both comparators latch on their own clock from the logic, half a clock after their preamp is
 enabled, and the non-overlap clock's RC legs drive inverters of our own before any standard cell,
