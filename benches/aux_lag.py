@@ -3,13 +3,12 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.detection_sweep import FAILED, ROOT, STDCELLS, corner_table, header, spiceinit  # noqa: E402
+from benches.detection_sweep import ROOT, STDCELLS, corner_table, header, run_deck  # noqa: E402
 
 CELLS = ["comparator", "cmp_mux", "bias"]
 LATCH_EDGE = 7.5e-6
@@ -58,14 +57,9 @@ echo "decided = $&decided"
 
 
 def positive(corner, shift, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck(corner, shift))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
+    log, failed = run_deck(folder, deck(corner, shift))
     found = re.search(r"^decided = (\S+)", log, re.M)
-    if done.returncode != 0 or FAILED.search(log) or not found:
+    if failed or not found:
         sys.exit(f"{corner['name']}: the run at a shift of {1e9 * shift:.1f} ns failed, see {folder / 'run.log'}")
     return float(found.group(1)) > corner["vdd"] / 2
 

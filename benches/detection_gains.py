@@ -3,12 +3,11 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from detection_sweep import FAILED, ROOT, STDCELLS, corner_table, header, spiceinit
+from detection_sweep import ROOT, STDCELLS, corner_table, header, run_deck
 
 CELLS = ["peak_detector", "divider", "comparator", "bias"]
 RELEASE = 44.25e-6
@@ -141,13 +140,8 @@ print hold_gain above_mv hold_mv gain tail_mv drain_mv
 def run(job):
     corner, build = job
     folder = build / corner["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck(corner))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode or FAILED.search(log):
+    log, failed = run_deck(folder, deck(corner))
+    if failed:
         return None, f"ngspice failed at {corner['name']}; see {folder / 'run.log'}"
     found = {}
     for name in FIGURES:

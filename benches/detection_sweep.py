@@ -193,16 +193,22 @@ echo "flips = $flips"
 """
 
 
-def run_one(job):
-    corner, index, release, step, bisections, build = job
-    folder = build / corner["name"] / f"release_{index:02d}"
+def run_deck(folder, text):
+    """Runs one deck in its own folder with its own .spiceinit; the log, and whether ngspice failed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "run.sp").write_text(deck(corner, release, step, bisections))
+    (folder / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    if done.returncode or FAILED.search(log):
+    return log, bool(done.returncode or FAILED.search(log))
+
+
+def run_one(job):
+    corner, index, release, step, bisections, build = job
+    folder = build / corner["name"] / f"release_{index:02d}"
+    log, failed = run_deck(folder, deck(corner, release, step, bisections))
+    if failed:
         return None, f"ngspice failed at {corner['name']}, release {index}; see {folder / 'run.log'}"
     try:
         return parse(log, corner, index, bisections, folder)
