@@ -58,7 +58,7 @@ set plus = $&amp
 let amp = (ref_amp - 0.003)/out_gain
 set minus = $&amp
 
-save decision hold_ref hold_out clk vdd i(vmeasure) xcmp.op
+save decision hold_ref hold_out pre lat vdd i(vmeasure) xcmp.op
 alterparam amp_out = $plus
 reset
 tran 5n 55.87u 0 5n
@@ -67,8 +67,8 @@ meas tran hold_out_mv find v(hold_out) at=54.85u
 meas tran decision_plus find v(decision) at=55.865u
 meas tran t_decide when v(xcmp.op)=0.6 fall=1 from=55.375u
 meas tran idle_ua avg i(vmeasure) from=50u to=54u
-* latch decision, timed from the clk edge at 54.875 us
-let decision_ns = (t_decide - 54.875e-6)*1e9
+* latch decision, timed from the latch clock's edge at 55.375 us
+let decision_ns = (t_decide - 55.375e-6)*1e9
 let hold_difference_mv = 1000*(hold_ref_mv - hold_out_mv)
 print decision_plus decision_ns hold_difference_mv idle_ua
 destroy all
