@@ -22,6 +22,7 @@ READY_BUDGET = 300e-6
 TONE_PHASE_DEG = float(os.environ.get("SIGNOFF_TONE_DEG", "18"))
 TONE_DELAY = float(os.environ.get("SIGNOFF_TONE_DELAY_US", "0")) * 1e-6
 HOLD_RUN = 200e-6
+STOPBAND_HZ = (1e6, 10e6, 20e6, 50e6)
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
 
@@ -207,7 +208,7 @@ echo "rho = $&rho"
 let rtarget = 1/(2*pi*200k*mag(i(vcp))/(2*pi*1k))
 let trim_rule = (0.85*rtarget*mag(i(vrp)) - 0.72)/0.035
 echo "trim_rule = $&trim_rule"
-ac dec 100 1k 2meg
+ac dec 100 1k 50meg
 let gain = mag(v(outp) - v(outn))
 let arg = phase(v(outp) - v(outn))
 wrdata response.txt gain arg
@@ -222,6 +223,16 @@ wrdata response.txt gain arg
         print(f"{name} = {found[name]:.3f}")
     frequency, (gain, _) = columns(folder / "response.txt", 2)
     return frequency, gain
+
+
+def stopband(frequency, gain):
+    """Gain against DC at the stopband points of the datasheet."""
+    level = 20 * np.log10(gain / gain[0])
+    for point in STOPBAND_HZ:
+        if not frequency[0] <= point <= frequency[-1]:
+            sys.exit(f"the response does not reach {point / 1e6:g} MHz")
+        value = np.interp(np.log10(point), np.log10(frequency), level)
+        print(f"stop_{point / 1e6:g}mhz_db = {value:.2f}")
 
 
 def bits(values, vdd):
@@ -245,6 +256,7 @@ def held_main(folder, header, netlist, vdd):
     corner = corner_hz(frequency, gain)
     print(f"corner_khz = {corner / 1e3:.3f}")
     print(f"corner_error_pct = {corner_error_pct(corner):.3f}")
+    stopband(frequency, gain)
     return 0
 
 
@@ -280,6 +292,7 @@ def main():
     print(f"f0_fit_khz = {f0 / 1e3:.3f}")
     print(f"q_fit = {q:.4f}")
     print(f"corner_error_pct = {corner_error_pct(corner):.3f}")
+    stopband(frequency, gain)
     return 0
 
 
