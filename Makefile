@@ -48,7 +48,7 @@ tone-phase-run: cosim
 	-$(SIGNOFF) sim $(CONFIG) calibration --corner tt --at tone_deg=0,18,36 -j 3 --out build/runs/tone_phase
 	-$(SIGNOFF) sim $(CONFIG) calibration --corner tt --at tone_delay_us=2.6 --out build/runs/tone_late
 
-# calibrate at -40 and 125 degC, then hold each run's codes at the other temperature
+# calibrate at -40 and 125 degC at tt, ss and ff, then hold each run's codes at the other temperature
 drift-run: cosim
 	$(PYTHON) runs/drift.py
 
