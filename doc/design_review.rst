@@ -300,9 +300,12 @@ been made is marked as open, and the matching item stands in
        (rhigh, 0.5 pF). Newton lost the cell's inner node, and slow_cold stopped
        7.2 ns after a falling clock edge at 27.0 us.
      - serious
-     - Each non-overlap leg is six kit delay cells, and each comparator's
-       latch takes its own clock (``latch``, ``alatch``) from the logic half
-       a clock after its preamp enable, so no RC edge reaches a standard cell.
+     - Each non-overlap leg's RC drives two inverters of our own, each
+       with a capacitor on its output, before any standard cell, and each
+       comparator's latch takes its own clock (``latch``, ``alatch``) from
+       the logic half a clock after its preamp enable, so no RC edge reaches
+       a standard cell. A chain of six kit delay cells was tried first and
+       stopped the master bench at fast_cold and slow_hot.
      - Calibration at every corner runs to its end, and at slow_cold also
        with the tone at 0 and 36 degrees (-0.34 and -0.37 %, code 20, trim
        3). ``signoff sim``, extracted core. Met.
