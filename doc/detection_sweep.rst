@@ -12,42 +12,49 @@ decision over ±4 %. Release is the delay after the output peak. Trip error is
 in % of amplitude, and a negative figure means the comparator flips at an
 output amplitude below the target.
 
-The goal is ±0.5 % at every release that the finder can choose, 1.76 to
-2.42 us after the output peak over every tone phase (``make logic-figures``).
-The table below covers the 0.25 us steps from 1.75 to 2.5 us at tt, slow_cold
-and fast_hot, from ``python3 benches/detection_sweep.py --corners
-tt,fast_hot,slow_cold --releases 7,8,9,10 --bisections 6`` (a 5 ns maximum
-step). Six bisection steps put each figure within ±0.07 % of the bisection's
-end.
+The goal is ±0.5 % at every release that the finder can choose, 1.56 to
+2.24 us after the output peak over every tone phase (``make logic-figures``,
+with the aux comparator's lag of 100 to 200 ns). The table below covers the
+0.25 us steps from 1.5 to 2.25 us at all five corners, from ``python3
+benches/detection_sweep.py --corners tt,slow_cold,slow_hot,fast_cold,fast_hot
+--releases 6,7,8,9 --bisections 6 --jobs 2`` on commit 86338b0 (a 5 ns maximum
+step, schematic). The comparator's latch takes its own clock half a clock
+after the preamp is enabled. Six bisection steps put each figure within
+±0.07 % of the bisection's end.
 
-=============  ==========  ==========  ==========
-Release (us)   tt          slow_cold   fast_hot
-=============  ==========  ==========  ==========
-1.75           -0.19       -0.81       -1.44
-2.00           -0.19       -0.81       -1.06
-2.25           -0.31       -1.06       -0.81
-2.50           -0.56       -1.69       -0.31
-=============  ==========  ==========  ==========
+=============  ==========  ==========  ==========  ==========  ==========
+Release (us)   tt          slow_cold   slow_hot    fast_cold   fast_hot
+=============  ==========  ==========  ==========  ==========  ==========
+1.50           -0.31       -0.94       -0.19       -0.31       -1.69
+1.75           -0.19       -0.81       -0.06       -0.06       -1.31
+2.00           -0.19       -0.81       +0.06       -0.06       -1.19
+2.25           -0.44       -1.19       -0.06       -0.31       -0.81
+=============  ==========  ==========  ==========  ==========  ==========
 
-Over the finder's releases (1.75 to 2.25 us in this table) the goal is met at
-tt only, with -0.19 to -0.31 %. slow_cold reads -0.81 to -1.06 % and fast_hot
--0.81 to -1.44 %. With the previous cells the same releases read -0.03 to
-+0.09 % at tt, -0.41 to -0.47 % at slow_cold and -2.09 to -3.03 % at fast_hot.
-Moving the followers' wells from ``vdd`` to the shared level removed the
-1.7 nA that made fast_hot read low, but it also lowered every hold and the
-hold's gain to the input (0.27 at fast_hot, 0.54 at slow_cold), and the
-remaining error is not yet split into its causes. slow_hot and fast_cold were
-not swept.
+Over the finder's releases the goal is met at tt, slow_hot and fast_cold.
+slow_cold reads -0.81 to -1.19 % and fast_hot -0.81 to -1.69 %, so the goal
+is missed there and stays listed in ``signoff/pending`` (detection_corners).
+With the former comparator, whose latch fired 200 ns after its preamp, the
+releases from 1.75 to 2.25 us read -0.19 to -0.31 % at tt, -0.81 to -1.06 %
+at slow_cold and -0.81 to -1.44 % at fast_hot, so the latch clock changed
+little here. The errors at slow_cold and fast_hot follow the hold's gain to
+the input, 0.54 at slow_cold and 0.27 at fast_hot against 0.45 at tt
+(Peak detection and comparison): at fast_hot the frozen hold sits near
+0.15 V, where the follower's drain-source voltage is only a few thermal
+voltages. Moving the followers' wells from ``vdd`` to the shared level
+removed the 1.7 nA that made fast_hot read -2.09 to -3.03 %, but lowered
+every hold. The remaining error is not yet split into its causes.
 
-Other figures of the same runs follow. The preamp gain is taken here as the
-preamp's differential output over the hold difference 120 ns after the rising
-edge of ``clk``. It is only a guide, since the latch fires near that time, and
-the gains at a DC hold level are in Peak detection and comparison.
+The same runs print the preamp gain, taken as the preamp's differential
+output over the hold difference just before the latch clock, and the time
+from the latch clock to the decision.
 
-==========  ===========================  ===========================  ==========================
-Corner      Hold during strobe           Preamp gain at that hold     Slowest decision after clk
-==========  ===========================  ===========================  ==========================
-tt          0.29 V                       8.7                          126 ns
-slow_cold   0.37 V                       9.8                          215 ns
-fast_hot    0.15 V                       5.2 to 5.7                   70 ns
-==========  ===========================  ===========================  ==========================
+==========  ===========================  ===========================  ==============================
+Corner      Hold during strobe           Preamp gain at that hold     Slowest decision after latch
+==========  ===========================  ===========================  ==============================
+tt          0.29 V                       9.3 to 9.4                   4 ns
+slow_cold   0.38 V                       10.7 to 10.8                 7 ns
+slow_hot    0.23 V                       7.8 to 7.9                   6 ns
+fast_cold   0.30 V                       10.2                         4 ns
+fast_hot    0.15 V                       5.2                          4 ns
+==========  ===========================  ===========================  ==============================
