@@ -117,36 +117,46 @@ Block               From ``ib`` (5 uA sunk by ``bias``)     Total at tt
 Results
 -------
 
-All figures are schematic. The offset comes from ``signoff sim
+All figures are schematic. The offset at tt comes from ``signoff sim
 signoff/leewaytune.toml offset --corner tt --samples 30`` with the present
-cells, and all 30 samples ran to their end. The gains come from ``make
-detection-gains`` and the trip error from ``benches/detection_sweep.py``
-(Detection sweep), both at nominal devices with the former comparator, whose
-latch fired about 200 ns after the preamp. The preamp and the detectors are
-unchanged since, but neither run has been repeated.
+cells, and the offset at fast_hot from ``make offset-fast-hot`` (the same
+bench, 30 samples, commit 86338b0). All 60 samples ran to their end. The
+gains come from ``make detection-gains`` and the trip error from
+``benches/detection_sweep.py`` (Detection sweep), both at nominal devices
+with the present comparator (commit 86338b0).
 
 =====================================================  =======================
 Figure                                                 Value
 =====================================================  =======================
 ``offset`` bench, sigma of 30 mismatch samples, tt     1.13 mV (unmet)
 ``offset`` bench, mean of the same samples             -0.19 mV
+``offset`` bench, sigma of 30 samples, fast_hot        2.04 mV (unmet)
+``offset`` bench, mean of the same samples, fast_hot   -1.38 mV
+``offset`` bench, widest sample, fast_hot              -4.75 mV (sample 13)
 =====================================================  =======================
+
+At fast_hot the hold gain is 0.27 and the preamp gain 4.4, so the
+comparator's offset counts about twice as much at the amplitude as at tt,
+and the -1.38 mV mean follows the detection sweep's -0.8 to -1.7 % there. With
+the former comparator the same bench gave a sigma of about 5.1 mV over its
+first eight samples, two samples beyond the search's ±8 mV and one stopped
+on the time step.
 
 The gains at each corner follow (``make detection-gains``). The hold gain is
 the change of the output detector's frozen hold over the change of the output
 amplitude, for 1 % of amplitude at the trip point. The level is the reset
 level above that hold just before the strobe. The preamp gain is taken at DC
 with both inputs at the hold level during the strobe (averaged 130 to 150 ns
-after the rising edge of ``clk``), with the tail and drain voltages there.
+after the preamp is enabled), with the tail and drain voltages there.
 
 ==========  =========  ===========  ===========  ===========  ======  ======
 Corner      Hold gain  Level above  Hold during  Preamp gain  Tail    Drains
                        hold (mV)    strobe (mV)               (mV)    (mV)
 ==========  =========  ===========  ===========  ===========  ======  ======
-tt          0.44       79           286          9.5          884     575
-slow_cold   0.54       90           374          11.0         991     518
+tt          0.44       79           287          9.5          885     575
+slow_cold   0.54       90           374          11.0         990     518
 slow_hot    0.30       56           227          7.7          809     614
-fast_cold   0.51       93           297          10.4         892     555
+fast_cold   0.52       93           297          10.4         892     555
 fast_hot    0.27       61           148          4.4          708     571
 ==========  =========  ===========  ===========  ===========  ======  ======
 
@@ -405,8 +415,8 @@ Open items
   raised the offset, so the next try is a load that keeps the drains near
   0.3 V without adding a current source per side, with a latch fast enough
   for the aux timing.
-- Over the finder's releases fast_hot reads -0.81 to -1.44 % and slow_cold
-  -0.81 to -1.06 % (Detection sweep), against ±0.5 %. The leakage into the
+- Over the finder's releases fast_hot reads -0.81 to -1.69 % and slow_cold
+  -0.81 to -1.19 % (Detection sweep), against ±0.5 %. The leakage into the
   hold while acquiring fell from 1.7 nA to about 0.1 nA, which is still above
   the 20 pA of the plan, and the frozen hold sits below 0.1 V at fast_hot,
   where the follower's drain-source voltage (the hold itself) is below four
@@ -414,18 +424,12 @@ Open items
 - The shared level ripples by about 1 mV peak to peak at the tone frequency
   through the followers' gate-to-well capacitance. Both followers see the
   same ripple, but at the times of different peaks.
-- At fast_hot the offset is far outside the budget. The ``offset`` bench at
-  fast_hot (the command of ``make offset-fast-hot`` with one core) was
-  stopped after 11 of the 30 samples for lack of time. Eight gave -6.05 to
-  +6.89 mV (sigma 5.1 mV, mean +0.69 mV), samples 5 and 10 lay beyond +8 and
-  -8 mV, the edges of the search, and sample 4 stopped with 'timestep too
-  small' at 54.945 us, 70 ns after the strobe, naming node ``rst``. The hold
-  gain of 0.27 and the preamp gain of 4.4 there let the latch's offset through
-  almost whole. The stiff step at the latch decision is therefore not cured
-  at fast_hot.
-- Only the releases the finder chooses were swept at the corners. The whole
-  tone period and slow_hot and fast_cold are not swept with these cells. None
-  of the 12 sweep runs and none of the 30 offset samples at tt stopped on
-  the time step.
+- At fast_hot the offset is 2.04 mV with a mean of -1.38 mV (Results). The
+  hold gain of 0.27 and the preamp gain of 4.4 there let the comparator's
+  offset through at about twice its weight at tt.
+- Only the releases the finder chooses (1.5 to 2.25 us) were swept at the
+  corners, now at all five. The whole tone period is not swept with these
+  cells. None of the 20 sweep runs and none of the 60 offset samples stopped
+  on the time step.
 - While ``calon`` is low the level buffer has no current and the ``level``
   line, which carries both followers' wells, floats with the detectors off.
