@@ -95,3 +95,8 @@ coarse-decisions:
 # master alone at tt, ten fixed seeds: coarse decision and lock error
 master-mismatch:
 	$(SIGNOFF) sim runs/master.toml master_mismatch --corner tt -j 1 --out build/runs/master_mismatch
+
+# master and slave strings held at one code, tt at -40, 27 and 125 degC
+.PHONY: tracking
+tracking:
+	$(PYTHON) runs/tracking.py

@@ -24,6 +24,8 @@ TONE_DELAY = float(os.environ.get("SIGNOFF_TONE_DELAY_US", "0")) * 1e-6
 HOLD_RUN = 200e-6
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
+FINE_DECISIONS = 5
+SETTLE_WINDOW = 5e-6
 
 
 def columns(path, count):
@@ -42,7 +44,7 @@ def transient(folder, header, netlist, vdd):
     link = folder / "cal_ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    probes = ["v(vtune)", "v(ready)", *(f"v({pin})" for pin in CODE_PINS + TRIM_PINS), "i(vsupply)"]
+    probes = ["v(vtune)", "v(ready)", "v(latch)", *(f"v({pin})" for pin in CODE_PINS + TRIM_PINS), "i(vsupply)"]
     text = f"""* leewaytune calibration, whole circuit from en
 {includes(header, netlist, PARENTS)}
 .model cal_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["./cal_ctrl.vvp"])
@@ -79,9 +81,9 @@ cvcm vcm 0 1p
 .tran 20n {stop} uic
 .control
 set wr_singlescale
-save v(xtop.vtune) v(ready) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
+save v(xtop.vtune) v(ready) v(xtop.latch) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
 run
-wrdata transient.txt v(xtop.vtune) v(ready) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
+wrdata transient.txt v(xtop.vtune) v(ready) v(xtop.latch) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
 rusage totiter
 .endc
 .end
@@ -224,6 +226,22 @@ wrdata response.txt gain arg
     return frequency, gain
 
 
+def settling(time, vtune, latch, vdd):
+    """Largest swing of vtune in the last SETTLE_WINDOW before each rise of the main latch clock."""
+    high = latch > vdd / 2
+    rises = time[1:][high[1:] & ~high[:-1]]
+    if len(rises) != FINE_DECISIONS:
+        sys.exit(f"the main latch clock rose {len(rises)} times, not {FINE_DECISIONS}")
+    swings = []
+    for index, rise in enumerate(rises):
+        window = (time >= rise - SETTLE_WINDOW) & (time <= rise)
+        swing = 1e3 * (vtune[window].max() - vtune[window].min())
+        print(f"fine{index}_us = {(rise - EN_RISE) * 1e6:.2f}")
+        print(f"fine{index}_settle_mv = {swing:.3f}")
+        swings.append(swing)
+    return max(swings)
+
+
 def bits(values, vdd):
     code = 0
     for value in values:
@@ -255,7 +273,7 @@ def main():
     print(f"tone_deg = {TONE_PHASE_DEG:g}")
     print(f"tone_delay_us = {TONE_DELAY * 1e6:g}")
 
-    time, (vtune, ready, *pins, supply) = transient(folder, header, netlist, vdd)
+    time, (vtune, ready, latch, *pins, supply) = transient(folder, header, netlist, vdd)
     print(f"transient_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     code = bits([pin[-1] for pin in pins[:5]], vdd)
     trim = bits([pin[-1] for pin in pins[5:]], vdd)
@@ -267,6 +285,7 @@ def main():
         print("ready never rose; no corner, ready time or current is measured")
         return 1
     print(f"ready_us = {(ready_at - EN_RISE) * 1e6:.3f}")
+    print(f"settle_mv = {settling(time, vtune, latch, vdd):.3f}")
     end = time[-1]
     print(f"idd_ready_ua = {-window_average(time, supply, ready_at + 2e-6, end) * 1e6:.2f}")
     tune = window_average(time, vtune, end - 20 * CLOCK, end)

@@ -80,7 +80,7 @@ vsh2 sh2 0 0
 vsh3 sh3 0 0
 vra ra 0 {vdd / 4 + 0.1}
 vrb rb 0 {vdd / 4}
-xrep ra rb 0 sh0 sh1 sh2 sh3 vdd 0 rmos units=28
+xrep ra rb 0 sh0 sh1 sh2 sh3 vdd 0 rmos_replica
 vleft left 0 dc {vdd / 4} ac 1
 vright right 0 {vdd / 4}
 xbank left right {bank} vdd vdd 0 cap_bank

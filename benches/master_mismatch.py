@@ -78,7 +78,7 @@ vsh2 sh2 0 {levels['sh2']}
 vsh3 sh3 0 {levels['sh3']}
 vra ra 0 {vdd / 4 + 12 * vdd / 160}
 vrb rb 0 {vdd / 4 - vdd / 160}
-xrep ra rb vtune sh0 sh1 sh2 sh3 0 0 rmos units=28
+xrep ra rb vtune sh0 sh1 sh2 sh3 0 0 rmos_replica
 vleft left 0 dc {vdd / 4} ac 1
 vright right 0 {vdd / 4}
 xbank left right 0 0 0 0 vdd 0 0 0 cap_bank

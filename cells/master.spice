@@ -11,7 +11,7 @@ xcdt vtopb vss cap_cmim w=40u l=40u  $ 2.4 pF, 54 mV kick recovered within p1
 xcdr vrefb vss cap_cmim w=40u l=40u
 
 * replica, 28 Ru from vtop into the virtual ground
-xrep vtopb vg vtune sh0 sh1 sh2 sh3 byp vss rmos units=28
+xrep vtopb vg vtune sh0 sh1 sh2 sh3 byp vss rmos_replica
 
 * switched-capacitor resistor
 * Left plate goes vtop then vref, right plate vref then vg, so each clock takes Csc (vtop - vref)

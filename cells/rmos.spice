@@ -61,3 +61,78 @@ xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
 xtri mid vtune b vss sg13_lv_nmos w=8u l={units*1u}
 xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
 .ends rmos_drawn
+
+* Replica of the master, 28 units
+* The triode group is four of the slave's 8u/7u devices in series, so its threshold follows the
+* slave's over temperature (a single 8u/28u device sat 25 to 30 mV off). The group sits at vg,
+* one ladder unit below vcm, so it spans vcm as the slave's groups do.
+.subckt rmos_replica a b vtune sh0 sh1 sh2 sh3 byp vss
+.param units=28
+.param lfix={units*26.99u - 0.274u}
+.param lstep={units*1.3122u}
+.param lcon=0.274u
+.param wsw={70u/units}
+
+* fixed poly and trim segments
+xfix a t3 vss rppd w=1u l={lfix}
+xseg3 t3 t2 vss rppd w=1u l={8*lstep - lcon}
+xseg2 t2 t1 vss rppd w=1u l={4*lstep - lcon}
+xseg1 t1 t0 vss rppd w=1u l={2*lstep - lcon}
+xseg0 t0 mid vss rppd w=1u l={lstep - lcon}
+
+* trim switches
+xsw3 t3 sh3 t2 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw2 t2 sh2 t1 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
+
+* triode group
+xtri1 mid vtune n1 vss sg13_lv_nmos w=8u l=7u
+xtri2 n1 vtune n2 vss sg13_lv_nmos w=8u l=7u
+xtri3 n2 vtune n3 vss sg13_lv_nmos w=8u l=7u
+xtri4 n3 vtune b vss sg13_lv_nmos w=8u l=7u
+
+* bypass of the whole group for the coarse search
+xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
+
+* wire load
+cw3 t3 vss 3f
+cwm mid vss 3f
+.ends rmos_replica
+
+* RQ of the slave, drawn
+* Two of the slave's 8u/7u devices in parallel, in series with five in parallel, give 0.7 of a
+* 7-unit string's NMOS against the 0.684 that 4.79 units would take. The poly is 4.81 units, so
+* RQ equals the former 4.79-unit string with its 8u/4.79u device at the tt lock (vtune 0.70 to
+* 0.72 V) and Q stays at 0.7071. A 2/3 group with 4.847 units of poly matched as well but left
+* RQ 1 % high per unit at the top of the tune range.
+.subckt rmos_q_drawn a b vtune sh0 sh1 sh2 sh3 byp vss
+.param units=4.81
+.param lfix={units*26.99u - 0.274u}
+.param lstep={units*1.3122u}
+.param lcon=0.274u
+.param wsw={70u/units}
+
+* fixed poly and trim segments
+xfix a t3 vss rppd w=1u l={lfix}
+xseg3 t3 t2 vss rppd w=1u l={8*lstep - lcon}
+xseg2 t2 t1 vss rppd w=1u l={4*lstep - lcon}
+xseg1 t1 t0 vss rppd w=1u l={2*lstep - lcon}
+xseg0 t0 mid vss rppd w=1u l={lstep - lcon}
+
+* trim switches
+xsw3 t3 sh3 t2 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw2 t2 sh2 t1 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
+xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
+
+* triode groups and bypass
+xtri1 mid vtune n vss sg13_lv_nmos w=8u l=7u
+xtri2 mid vtune n vss sg13_lv_nmos w=8u l=7u
+xtri3 n vtune b vss sg13_lv_nmos w=8u l=7u
+xtri4 n vtune b vss sg13_lv_nmos w=8u l=7u
+xtri5 n vtune b vss sg13_lv_nmos w=8u l=7u
+xtri6 n vtune b vss sg13_lv_nmos w=8u l=7u
+xtri7 n vtune b vss sg13_lv_nmos w=8u l=7u
+xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
+.ends rmos_q_drawn

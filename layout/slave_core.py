@@ -6,7 +6,13 @@ import pathlib
 import gdstk
 
 # schematic values
-STRING_UNITS = {"r1s": 7, "r1t": 7, "rq": 4.79, "r2": 7, "r3": 7}
+STRING_UNITS = {"r1s": 7, "r1t": 7, "rq": 4.81, "r2": 7, "r3": 7}
+
+# triode groups in series from mid to b, devices in parallel in each, all of the slave's 8u/7u
+TRIODE_GROUPS = {"r1s": (1,), "r1t": (1,), "rq": (2, 5), "r2": (1,), "r3": (1,)}
+TRIODE_LENGTH = 7.0
+TRIODE_PITCH = 8.4
+TIE_GAP = 1.6  # substrate tie after every second triode device, for the 20 um latch-up rule
 CAP_SIDE = 25.77
 
 # string ends (a, b)
@@ -171,6 +177,7 @@ LEFT_TRUNK = {"o1n": -9.0, "o1p": -7.5, "o2n": -6.0, "o2p": -4.5}
 RIGHT_TRUNK = {"vg1p": 285.5, "vg1n": 287.0, "vg2p": 288.5, "vg2n": 290.0}
 
 SLICE_WIDTH = 16.0
+SLICE_EXTRA = 0.8  # from the last triode device to the slice's substrate tie
 SLICE_ORDER = ["r1sp", "r1tp", "rqp", "r2p", "r3p", "r3n", "r2n", "rqn", "r1tn", "r1sn"]
 BLOCK_X = 40.0
 DISTRIBUTION_Y = MIM_TOP + 1.0
@@ -295,7 +302,7 @@ def trim_bars(units):
 
 
 TRIM_TOP = TRIM_Y + max(max(trim_bars(units)) for units in STRING_UNITS.values())
-CHANNEL_NETS = ["b", "t0", "t1", "t2", "t3", "mid"]
+CHANNEL_NETS = ["b", "t0", "t1", "t2", "t3", "mid", "n"]
 CHANNEL_Y = TRIM_TOP + 1.5
 PAD_Y = CHANNEL_Y + 0.8 * len(CHANNEL_NETS) + 0.6
 SWITCH_WIDTH = max(grid(70 / units) for units in STRING_UNITS.values())
@@ -324,8 +331,30 @@ def descend(x, net):
     via(x, channel(net), 2, 3)
 
 
+def triode_count(name):
+    return sum(TRIODE_GROUPS[string_of(name)])
+
+
+def triode_x(index):
+    """Left edge of triode device `index` from the slice's left edge."""
+    return 6.5 + TRIODE_PITCH * index + TIE_GAP * (index // 2)
+
+
+def slice_width(name):
+    """16 um for one triode device, more for each further device and tie."""
+    return SLICE_WIDTH + triode_x(triode_count(name) - 1) - triode_x(0)
+
+
+def triode_nets(name):
+    """(source, drain) of each triode device. Two groups in series meet at n."""
+    groups = TRIODE_GROUPS[string_of(name)]
+    nodes = ["mid", "n", "b"] if len(groups) == 2 else ["mid", "b"]
+    return [(nodes[index], nodes[index + 1]) for index, count in enumerate(groups) for _ in range(count)]
+
+
 def draw_slice(name, x0):
     units = string_units(name)
+    width = slice_width(name)
     lengths = trim_bars(units)
     bars = [x0 + 0.5 + 2 * index for index in range(8)]
     tops = [rppd(x, TRIM_Y, length) for x, length in zip(bars, lengths)]
@@ -346,18 +375,20 @@ def draw_slice(name, x0):
         vwire(1, x, top + 0.13, channel(net) + 0.145)
         via(x, channel(net), 1, 2)
     for net in CHANNEL_NETS:
-        hwire(2, x0 + 0.2, x0 + SLICE_WIDTH - 0.2, channel(net))
+        if net != "n" or triode_count(name) > 1:
+            hwire(2, x0 + 0.2, x0 + width - 0.2, channel(net))
 
     # switches, bypass and triode group
     switch = grid(70 / units)
     devices = [("sh3", "t3", "t2", 0.13, switch), ("sh2", "t2", "t1", 0.13, switch),
                ("sh1", "t1", "t0", 0.13, switch), ("sh0", "t0", "mid", 0.13, switch),
-               ("vss", "mid", "b", 0.13, switch), ("vtune", "mid", "b", grid(units), 8.0)]
-    for index, (gate_net, source_net, drain_net, length, width) in enumerate(devices):
-        x = x0 + 0.3 + 1.2 * index if index < 5 else x0 + 6.5
-        source, gate, drain = nmos(x, MOS_TOP, width, length)
+               ("vss", "mid", "b", 0.13, switch)]
+    devices += [("vtune", source, drain, TRIODE_LENGTH, 8.0) for source, drain in triode_nets(name)]
+    for index, (gate_net, source_net, drain_net, length, channel_width) in enumerate(devices):
+        x = x0 + 0.3 + 1.2 * index if index < 5 else x0 + triode_x(index - 5)
+        source, gate, drain = nmos(x, MOS_TOP, channel_width, length)
         for strip, net in ((source, source_net), (drain, drain_net)):
-            metal(1, strip - 0.08, PAD_Y, strip + 0.08, MOS_TOP - width)
+            metal(1, strip - 0.08, PAD_Y, strip + 0.08, MOS_TOP - channel_width)
             descend(strip, net)
         vwire(1, gate, MOS_TOP + 0.22, gate_line(gate_net) + 0.145)
         via(gate, gate_line(gate_net), 1, 2)
@@ -365,9 +396,12 @@ def draw_slice(name, x0):
             bypass_drain = drain
 
     # substrate tie
-    ptap(x0 + 14.6, MOS_TOP - 8.0, x0 + 15.4, MOS_TOP - 0.4)
-    vwire(1, x0 + 15.0, MOS_TOP - 1.0, gate_line("vss") + 0.145)
-    via(x0 + 15.0, gate_line("vss"), 1, 2)
+    ties = [x0 + width - 1.0]
+    ties += [x0 + triode_x(index) - TIE_GAP / 2 - 0.36 for index in range(2, triode_count(name), 2)]
+    for tie in ties:
+        ptap(tie - 0.4, MOS_TOP - 8.0, tie + 0.4, MOS_TOP - 0.4)
+        vwire(1, tie, MOS_TOP - 1.0, gate_line("vss") + 0.145)
+        via(tie, gate_line("vss"), 1, 2)
 
     # b out along the bypass drain, t3 in from its track
     a_net, b_net = STRINGS[name]
@@ -387,9 +421,11 @@ def draw_slice(name, x0):
 
 def draw_slices():
     drops = {}
-    for index, name in enumerate(SLICE_ORDER):
-        drops[name] = draw_slice(name, BLOCK_X + SLICE_WIDTH * index)
-    right = BLOCK_X + SLICE_WIDTH * len(SLICE_ORDER)
+    x0 = BLOCK_X
+    for name in SLICE_ORDER:
+        drops[name] = draw_slice(name, x0)
+        x0 += slice_width(name)
+    right = SLICES_RIGHT
 
     # two dummy bars at each end of the row, both heads on vss
     length = TRIM_TOP - TRIM_Y
@@ -412,6 +448,7 @@ def draw_slices():
 
 
 VSS_RISER = BLOCK_X - 2.0
+SLICES_RIGHT = BLOCK_X + sum(slice_width(name) for name in SLICE_ORDER)
 MIM_TIE_X = CAP_SIDE / 2
 
 
@@ -444,6 +481,12 @@ def bottom_track(index):
 
 def top_track(index):
     return FIX_Y + FIX_LENGTH + 1.0 + 0.7 * index
+
+
+def exit_column(index):
+    """x of a string's riser from its t3 track to the fixed row, right of both rows and their dummies."""
+    fixed_right = BLOCK_X + 2 * (len(centroid_order()) + 4)
+    return max(fixed_right, SLICES_RIGHT + 4.0) + 1.0 + 0.6 * index
 
 
 def draw_fixed():
@@ -488,7 +531,7 @@ def draw_fixed():
         for x, top in ((first, first_top), (last, last_top)):
             vwire(1, x, top + 0.43, track)
             via(x, track, 1, 2)
-        exit_x = right + 1.0 + 0.6 * index
+        exit_x = exit_column(index)
         hwire(2, last, exit_x, track)
         via(exit_x, track, 2, 3)
         vwire(3, exit_x, t3_track(index), track, 0.2)
@@ -501,7 +544,7 @@ def draw_ends(exits, drops):
     landings = {}
     for index, name in enumerate(STRINGS):
         drop = drops[name]
-        exit_x = BLOCK_X + 2 * (len(centroid_order()) + 4) + 1.0 + 0.6 * index
+        exit_x = exit_column(index)
         hwire(2, drop, exit_x, t3_track(index))
         first, track = exits[name]
         a_net = STRINGS[name][0]
