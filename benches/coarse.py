@@ -80,7 +80,7 @@ vsh2 sh2 0 0
 vsh3 sh3 0 0
 vra ra 0 {vdd / 4 + 0.1}
 vrb rb 0 {vdd / 4}
-xrep ra rb 0 sh0 sh1 sh2 sh3 vdd 0 rmos_replica
+xrep rb ra 0 sh0 sh1 sh2 sh3 vdd 0 rmos_replica
 vleft left 0 dc {vdd / 4} ac 1
 vright right 0 {vdd / 4}
 xbank left right {bank} vdd vdd 0 cap_bank
@@ -149,7 +149,7 @@ vb0 b0 0 {code[0]}
 vhalf half 0 {vdd}
 vcref cref 0 {vdd}
 xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold href vdd 0 master
-cgates vtune 0 10p
+cgates vtune 0 20p
 {aux}
 * At slow_cold the transient stopped in reset with a time step too small at the bias line, as the
 * whole circuit did; the calibration bench's 1 TOhm shunt lets it through.

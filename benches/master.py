@@ -31,7 +31,7 @@ vlsh0 lsh0 0 {sh0}
 vlsh1 lsh1 0 {sh1}
 vlsh2 lsh2 0 {sh2}
 vlsh3 lsh3 0 {sh3}
-xlrep lref lvg ltune lsh0 lsh1 lsh2 lsh3 0 0 rmos_replica
+xlrep lvg lref ltune lsh0 lsh1 lsh2 lsh3 0 0 rmos_replica
 vltune ltune 0 0.75
 xlbank lref lvg 0 0 0 0 vdd 0 0 0 cap_bank
 xlhold lout 0 cap_cmim w=18.2u l=18.2u
@@ -64,7 +64,7 @@ vb0 b0 0 0
 vhalf half 0 0
 vcref cref 0 0
 xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold href vdd 0 master
-cgates vtune 0 10p
+cgates vtune 0 20p
 rload4 vdd ib1 20k
 * The step stopped at fast_cold with a time step too small at the bias line, as the whole circuit
 * did; the calibration bench's 1 TOhm shunt lets it through.
@@ -112,10 +112,10 @@ vsh2 sh2 0 {shorts(trim, vdd)[2]}
 vsh3 sh3 0 {shorts(trim, vdd)[3]}
 vwa wa 0 {vdd / 4 + 0.1}
 vwb wb 0 {vdd / 4}
-xwhole wa wb vtune sh0 sh1 sh2 sh3 0 0 rmos_replica
+xwhole wb wa vtune sh0 sh1 sh2 sh3 0 0 rmos_replica
 vpa pa 0 {vdd / 4 + 0.1}
 vpb pb 0 {vdd / 4}
-xpoly pa pb vtune sh0 sh1 sh2 sh3 vdd 0 rmos_replica
+xpoly pb pa vtune sh0 sh1 sh2 sh3 vdd 0 rmos_replica
 .control
 op
 let rho = 1 - i(vwb)/i(vpb)

@@ -33,7 +33,7 @@ vb0 b0 0 0
 vhalf half 0 0
 vcref cref 0 0
 xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold href vdd 0 master
-cgates vtune 0 10p
+cgates vtune 0 20p
 rload3 vdd ibaux 20k
 .options rshunt=1e12
 """
@@ -76,9 +76,9 @@ vsh0 sh0 0 {levels['sh0']}
 vsh1 sh1 0 {levels['sh1']}
 vsh2 sh2 0 {levels['sh2']}
 vsh3 sh3 0 {levels['sh3']}
-vra ra 0 {vdd / 4 + 12 * vdd / 160}
-vrb rb 0 {vdd / 4 - vdd / 160}
-xrep ra rb vtune sh0 sh1 sh2 sh3 0 0 rmos_replica
+vra ra 0 {vdd / 4 + vdd / 160}
+vrb rb 0 {vdd / 4 - 12 * vdd / 160}
+xrep rb ra vtune sh0 sh1 sh2 sh3 0 0 rmos_replica
 vleft left 0 dc {vdd / 4} ac 1
 vright right 0 {vdd / 4}
 xbank left right 0 0 0 0 vdd 0 0 0 cap_bank

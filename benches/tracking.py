@@ -52,7 +52,7 @@ vbyp byp 0 0
 vhalf half 0 {vdd}
 vcref cref 0 0
 xm vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ibint ibfol ibbt ibbr hold href vdd 0 master
-cgates vtune 0 10p
+cgates vtune 0 20p
 .options rshunt=1e12
 
 .control
@@ -76,11 +76,11 @@ def strings(folder, head, vdd, levels, tune):
 {SHORTS.format(**levels)}
 vtune vtune 0 {tune}
 
-* replica as in the master, its ends on copies of the references
+* replica as in the master, its ends on copies of the references, the current taken at vref
 etop rta 0 vtop 0 1
 eref rrb 0 vref 0 1
 vrep rrb rb 0
-xrep rta rb vtune sh0 sh1 sh2 sh3 0 0 rmos_replica
+xrep rb rta vtune sh0 sh1 sh2 sh3 0 0 rmos_replica
 
 * slave strings with both ends at vcm
 ecm cm 0 vcm 0 1
@@ -95,7 +95,7 @@ vrqb rqb cm 0
 op
 let rep_kohm = abs((v(vtop) - v(vref))/i(vrep))/1000
 echo "rep_kohm = $&rep_kohm"
-let rep_mid_mv = 1000*(v(xrep.mid) + v(rb))/2 - 1000*v(vcm)
+let rep_mid_mv = 1000*(v(xrep.mid) + v(rta))/2 - 1000*v(vcm)
 echo "rep_nmos_centre_mv = $&rep_mid_mv"
 ac lin 1 1k 1k
 let r7_kohm = 1/mag(i(vr7b))/1000

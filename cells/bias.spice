@@ -38,13 +38,14 @@ xpdlevel pdlevel ib_pdl vdd vss detector_level
 cwire_bias ibias vss 20f
 
 * VCM ladder, 160 units of 750 ohm (rppd 1u wide, 2.9 squares a unit)
-* vref sits one unit (VDD/160, 7.5 mV at 1.2 V) below vcm and vtop 13 units above vref (97.5 mV),
-* so the replica NMOS span vcm. Segments are drawn as whole numbers of units in series.
+* vtop sits one unit (VDD/160, 7.5 mV at 1.2 V) above vcm and vref 13 units below vtop (97.5 mV),
+* so the replica NMOS, at the vtop end of its string, span vcm. Segments are drawn as whole
+* numbers of units in series.
 xsw ltop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xr_top ltop vtop vss rppd w=1u l=311.6u
-xr_mid vtop vcm vss rppd w=1u l=34.6u
-xr_off vcm vref vss rppd w=1u l=2.6u
-xr_bot vref vss vss rppd w=1u l=112.5u
+xr_top ltop vtop vss rppd w=1u l=343.5u
+xr_mid vtop vcm vss rppd w=1u l=2.6u
+xr_off vcm vref vss rppd w=1u l=34.6u
+xr_bot vref vss vss rppd w=1u l=80.6u
 
 * reference decoupling
 * The switched-capacitor branch takes 0.3 pC from vtop and returns it to vref every clock.

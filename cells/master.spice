@@ -11,7 +11,10 @@ xcdt vtopb vss cap_cmim w=40u l=40u  $ 2.4 pF, 54 mV kick recovered within p1
 xcdr vrefb vss cap_cmim w=40u l=40u
 
 * replica, 28 Ru from vtop into the virtual ground
-xrep vtopb vg vtune sh0 sh1 sh2 sh3 byp vss rmos_replica
+* The NMOS group sits at the vtop end, so its gate current (0.2 nA at -40 degC, 1.3 nA at 125 degC
+* at tt) goes into the buffered vtop. At the vg end it was counted as replica current, and the
+* master ran 0.4 % fast at 125 degC against 0.04 % at -40 degC.
+xrep vg vtopb vtune sh0 sh1 sh2 sh3 byp vss rmos_replica
 
 * switched-capacitor resistor
 * Left plate goes vtop then vref, right plate vref then vg, so each clock takes Csc (vtop - vref)
@@ -66,23 +69,25 @@ xrhd vss href vss vss sg13_lv_nmos w=4u l=1u ng=1  $ gate load of the follower's
 cwhref href vss 20f
 
 * tune buffer
-* A unity follower keeps the 13 pF of gates off the hold node, so the integrator runs at the vtune
+* A unity follower keeps the 24 pF of gates off the hold node, so the integrator runs at the vtune
 * level (0.6 to 0.95 V) with its 0.17 V sawtooth below. Its offset is inside the loop.
+* With 6u loads the NMOS pair's drains sat 0.58 V below the hold at slow_hot, so vtune stopped at
+* 0.91 V whatever the hold did.
 xfd ibf ibf vdd vdd sg13_lv_pmos w=15u l=1u ng=3  $ 5 uA diode, 0.33 uA/um
 xfm ntl ibf vdd vdd sg13_lv_pmos w=30u l=1u ng=6  $ 10 uA, so vtune slews 0.8 V/us
 xfn ntl ntl vss vss sg13_lv_nmos w=6u l=2u ng=2  $ gm/ID 12 at 10 uA
 xft tail ntl vss vss sg13_lv_nmos w=6u l=2u ng=2
 xf1 fo1 hold tail vss sg13_lv_nmos w=4u l=1u ng=1  $ gm/ID 15 at 5 uA, input from 0.6 V up
 xf2 vfol vfol tail vss sg13_lv_nmos w=4u l=1u ng=1
-xf3 fo1 fo1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1
-xf4 vfol fo1 vdd vdd sg13_lv_pmos w=6u l=1u ng=1  $ output reaches vdd - 0.1 V
+xf3 fo1 fo1 vdd vdd sg13_lv_pmos w=24u l=1u ng=4  $ low |VGS| keeps xf1 saturated up to 1.0 V at 1.08 V, 125 degC
+xf4 vfol fo1 vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 
 * tune low-pass
 * The replica's gate charge goes into vg, so every step of vtune moves the integrator back by about
 * as much in the same clock (up to 0.95 of it at fast_cold), and the loop rang at half the clock
-* rate for tens of cycles. Behind 200 kOhm the gates take several clocks to follow the hold, and
-* that mode dies out.
-xrv vfol vtune vss rppd w=0.5u l=392u  $ 200 kOhm, 2.6 us with 13 pF
-xcv vtune vss cap_cmim w=45u l=45u  $ 3 pF beside about 10 pF of triode gates
+* rate for tens of cycles. Behind the resistor the gates take several clocks to follow the hold,
+* and that mode dies out.
+xrv vfol vtune vss rppd w=0.5u l=196u  $ 100 kOhm, 2.7 us with 27 pF
+xcv vtune vss cap_cmim w=45u l=45u  $ 3 pF beside about 24 pF of triode gates
 cwfol vfol vss 10f
 .ends master

@@ -24,9 +24,11 @@ xsw2 t2 sh2 t1 vss sg13_lv_nmos w={wsw} l=0.13u
 xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
 xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
 
-* triode group, W/L = 8 per unit, sized from the Ron sweep for vtune near 0.72 V at tt
-* and 0.95 V at slow_hot for rho = 0.12
-xtri mid vtune b vss sg13_lv_nmos w=8u l={units*1u}
+* triode group, W/L = 12 per unit
+* At W/L = 8 the master needed 0.80 V at code 16 and 1.09 V at code 31 at slow_hot (1.08 V,
+* 125 degC), beyond the tune buffer. At 12 it needs 0.67 and 0.91 V there, and 0.60 V at code 0
+* at fast_cold.
+xtri mid vtune b vss sg13_lv_nmos w=12u l={units*1u}
 
 * bypass of the triode group, a dummy in the slave
 xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
@@ -58,14 +60,14 @@ xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
 xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
 
 * triode group and bypass
-xtri mid vtune b vss sg13_lv_nmos w=8u l={units*1u}
+xtri mid vtune b vss sg13_lv_nmos w=12u l={units*1u}
 xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
 .ends rmos_drawn
 
 * Replica of the master, 28 units
-* The triode group is four of the slave's 8u/7u devices in series, so its threshold follows the
-* slave's over temperature (a single 8u/28u device sat 25 to 30 mV off). The group sits at vg,
-* one ladder unit below vcm, so it spans vcm as the slave's groups do.
+* The triode group is four of the slave's 12u/7u devices in series, so its threshold follows the
+* slave's over temperature (a single 28u device sat 25 to 30 mV off). The master puts the group
+* at vtop, one ladder unit above vcm, so it spans vcm as the slave's groups do.
 .subckt rmos_replica a b vtune sh0 sh1 sh2 sh3 byp vss
 .param units=28
 .param lfix={units*26.99u - 0.274u}
@@ -87,10 +89,10 @@ xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
 xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
 
 * triode group
-xtri1 mid vtune n1 vss sg13_lv_nmos w=8u l=7u
-xtri2 n1 vtune n2 vss sg13_lv_nmos w=8u l=7u
-xtri3 n2 vtune n3 vss sg13_lv_nmos w=8u l=7u
-xtri4 n3 vtune b vss sg13_lv_nmos w=8u l=7u
+xtri1 mid vtune n1 vss sg13_lv_nmos w=12u l=7u
+xtri2 n1 vtune n2 vss sg13_lv_nmos w=12u l=7u
+xtri3 n2 vtune n3 vss sg13_lv_nmos w=12u l=7u
+xtri4 n3 vtune b vss sg13_lv_nmos w=12u l=7u
 
 * bypass of the whole group for the coarse search
 xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
@@ -101,11 +103,11 @@ cwm mid vss 3f
 .ends rmos_replica
 
 * RQ of the slave, drawn
-* Two of the slave's 8u/7u devices in parallel, in series with five in parallel, give 0.7 of a
-* 7-unit string's NMOS against the 0.684 that 4.79 units would take. The poly is 4.81 units, so
-* RQ equals the former 4.79-unit string with its 8u/4.79u device at the tt lock (vtune 0.70 to
-* 0.72 V) and Q stays at 0.7071. A 2/3 group with 4.847 units of poly matched as well but left
-* RQ 1 % high per unit at the top of the tune range.
+* Two of the slave's 12u/7u devices in parallel, in series with five in parallel, give 0.7 of a
+* 7-unit string's NMOS against the 0.684 that 4.79 units would take. With 4.81 units of poly,
+* RQ over a 7-unit string is 0.689 at rho 0.10 to 0.20, as the former single 4.79u device gave at
+* the tt lock, so Q stays at 0.7071. Two groups of three with 4.847 units matched there as well
+* but left RQ 1 % high per unit at the top of the tune range.
 .subckt rmos_q_drawn a b vtune sh0 sh1 sh2 sh3 byp vss
 .param units=4.81
 .param lfix={units*26.99u - 0.274u}
@@ -127,12 +129,12 @@ xsw1 t1 sh1 t0 vss sg13_lv_nmos w={wsw} l=0.13u
 xsw0 t0 sh0 mid vss sg13_lv_nmos w={wsw} l=0.13u
 
 * triode groups and bypass
-xtri1 mid vtune n vss sg13_lv_nmos w=8u l=7u
-xtri2 mid vtune n vss sg13_lv_nmos w=8u l=7u
-xtri3 n vtune b vss sg13_lv_nmos w=8u l=7u
-xtri4 n vtune b vss sg13_lv_nmos w=8u l=7u
-xtri5 n vtune b vss sg13_lv_nmos w=8u l=7u
-xtri6 n vtune b vss sg13_lv_nmos w=8u l=7u
-xtri7 n vtune b vss sg13_lv_nmos w=8u l=7u
+xtri1 mid vtune n vss sg13_lv_nmos w=12u l=7u
+xtri2 mid vtune n vss sg13_lv_nmos w=12u l=7u
+xtri3 n vtune b vss sg13_lv_nmos w=12u l=7u
+xtri4 n vtune b vss sg13_lv_nmos w=12u l=7u
+xtri5 n vtune b vss sg13_lv_nmos w=12u l=7u
+xtri6 n vtune b vss sg13_lv_nmos w=12u l=7u
+xtri7 n vtune b vss sg13_lv_nmos w=12u l=7u
 xbyp mid byp b vss sg13_lv_nmos w={wsw} l=0.13u
 .ends rmos_q_drawn

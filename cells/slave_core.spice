@@ -12,7 +12,7 @@ xr1tn tonen t1n vtune sh0 sh1 sh2 sh3 vss vss rmos_drawn units=7
 
 * RQ, damping of the first integrator
 * Q is RQ/R, but the op-amps' phase lag lifts it by 3.6 to 4.4 % over the corners, so RQ is 4.79
-* units instead of 5 for a fitted Q of 0.7071. Its triode devices are the slave's 8u/7u unit.
+* units instead of 5 for a fitted Q of 0.7071. Its triode devices are the slave's 12u/7u unit.
 xrqp o1n vg1p vtune sh0 sh1 sh2 sh3 vss vss rmos_q_drawn
 xrqn o1p vg1n vtune sh0 sh1 sh2 sh3 vss vss rmos_q_drawn
 

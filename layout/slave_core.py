@@ -8,9 +8,10 @@ import gdstk
 # schematic values
 STRING_UNITS = {"r1s": 7, "r1t": 7, "rq": 4.81, "r2": 7, "r3": 7}
 
-# triode groups in series from mid to b, devices in parallel in each, all of the slave's 8u/7u
+# triode groups in series from mid to b, devices in parallel in each, all of the slave's 12u/7u
 TRIODE_GROUPS = {"r1s": (1,), "r1t": (1,), "rq": (2, 5), "r2": (1,), "r3": (1,)}
 TRIODE_LENGTH = 7.0
+TRIODE_WIDTH = 12.0
 TRIODE_PITCH = 8.4
 TIE_GAP = 1.6  # substrate tie after every second triode device, for the 20 um latch-up rule
 CAP_SIDE = 25.77
@@ -383,7 +384,7 @@ def draw_slice(name, x0):
     devices = [("sh3", "t3", "t2", 0.13, switch), ("sh2", "t2", "t1", 0.13, switch),
                ("sh1", "t1", "t0", 0.13, switch), ("sh0", "t0", "mid", 0.13, switch),
                ("vss", "mid", "b", 0.13, switch)]
-    devices += [("vtune", source, drain, TRIODE_LENGTH, 8.0) for source, drain in triode_nets(name)]
+    devices += [("vtune", source, drain, TRIODE_LENGTH, TRIODE_WIDTH) for source, drain in triode_nets(name)]
     for index, (gate_net, source_net, drain_net, length, channel_width) in enumerate(devices):
         x = x0 + 0.3 + 1.2 * index if index < 5 else x0 + triode_x(index - 5)
         source, gate, drain = nmos(x, MOS_TOP, channel_width, length)
