@@ -17,7 +17,7 @@ from measure.shape import fit_lowpass  # noqa: E402
 PARENTS = ["rmos", "biquad", "master", "leewaytune"]
 EN_RISE = 2e-6
 CLOCK = 1e-6
-SETTLE_AFTER_READY = 20e-6
+SETTLE_AFTER_READY = 30e-6
 READY_BUDGET = 300e-6
 TONE_PHASE_DEG = float(os.environ.get("SIGNOFF_TONE_DEG", "18"))
 TONE_DELAY = float(os.environ.get("SIGNOFF_TONE_DELAY_US", "0")) * 1e-6

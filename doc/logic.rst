@@ -5,7 +5,7 @@ Calibration logic
 time ``en`` rises. It counts 1 MHz clock cycles and walks through four phases:
 a start-up wait, the open-loop coarse search of the poly trim, the lock of the
 master with the tone-phase measurement, and the fine binary search of the
-capacitor bank. At cycle 282 it raises ``ready`` and then holds its codes until
+capacitor bank. At cycle 292 it raises ``ready`` and then holds its codes until
 ``en`` falls. The counter also gives every event its slot in the tone period,
 because the tone is exactly clk/5 and every fine step starts on a multiple of
 five cycles.
@@ -58,7 +58,7 @@ Sequence
 --------
 
 Cycle 0 starts at the second rising edge after ``en`` rises, where the reset
-synchroniser lets go (see Reset). Ready therefore comes 283 to 284 us after
+synchroniser lets go (see Reset). Ready therefore comes 293 to 294 us after
 ``en``.
 
 =========  =========  ===========================================================================
@@ -67,10 +67,10 @@ Phase      Cycles     Outputs
 start      0 to 9     ``mux`` 1, code 16, trim 8, ``byp`` 1, ``cref`` 1, ``int_rst`` 1, ``cal_on`` 1
 coarse     10 to 49   code 13 with ``half`` 1 and ``cref`` 1, ``byp`` 1, four trim steps of 10 cycles,
                       ``lock`` 1 in cycles 1 to 8 of each step
-lock       50 to 79   ``byp``, ``cref`` and ``half`` 0, code 16, ``int_rst`` 1 in cycle 50,
-                      ``lock`` 1 from cycle 51, ``aux_sel`` 1, ``astrobe`` 1 in cycles 60 to 69
-fine       80 to 281  five bank steps of 40 cycles, the last decision at cycle 281 at the latest
-done       from 282   ``half`` 1, ``ready`` 1, ``mux`` 0, ``cal_on`` 0, ``pd_rst`` 1, codes held,
+lock       50 to 69   ``byp``, ``cref`` and ``half`` 0, code 16, ``int_rst`` 1 in cycle 50,
+                      ``lock`` 1 from cycle 51, ``aux_sel`` 1, ``astrobe`` 1 in cycles 55 to 64
+fine       70 to 291  five bank steps of 45 cycles, the last decision at cycle 291 at the latest
+done       from 292   ``half`` 1, ``ready`` 1, ``mux`` 0, ``cal_on`` 0, ``pd_rst`` 1, codes held,
                       ``lock`` stays 1
 =========  =========  ===========================================================================
 
@@ -114,9 +114,9 @@ because the bank moves only in half-LSB steps.
 Tone phase
 ~~~~~~~~~~
 
-In lock, ``astrobe`` is high from cycle 60 to the end of cycle 69, two tone
+In lock, ``astrobe`` is high from cycle 55 to the end of cycle 64, two tone
 periods, and ``alatch`` rises on the ten falling edges in between. Slot k of
-the tone is cycle 60 + k, and the same slot recurs at every cycle whose count
+the tone is cycle 55 + k, and the same slot recurs at every cycle whose count
 is k modulo 5. The slave output lags the tone by 90° at f0, so its peak falls
 on the tone's falling zero crossing, and that crossing is what we look for.
 The aux comparator decides on the tone as it was d = 100 to 200 ns before
@@ -151,7 +151,7 @@ no tone can make:
 - a period with no positive slot, all five positive, four, or two separate runs
 - two valid periods that differ in more than one slot
 
-The logic then stops at cycle 80 with ``mux`` 0 and ``cal_on`` 0, code 16,
+The logic then stops at cycle 70 with ``mux`` 0 and ``cal_on`` 0, code 16,
 ``half`` 0 and the trim it found, and ``ready`` stays low. The master keeps
 tracking, so the filter runs master-tuned and the fault shows as ``ready`` low.
 
@@ -182,8 +182,8 @@ would have started at about 1.50 us, on the edge of the bench's window.
 Fine step
 ~~~~~~~~~
 
-The bank is searched from code bit 4 down, 40 cycles a bit, steps starting at
-cycle 80 + 40i. The first trial bit comes with code 16 at cycle 50. Every
+The bank is searched from code bit 4 down, 45 cycles a bit, steps starting at
+cycle 70 + 45i. The first trial bit comes with code 16 at cycle 50. Every
 later trial bit is set by the decision before it, at the same edge, so the
 bank never rests at a code whose trial bit has been cleared. With the release
 slot r = ``release_half`` (0 to 9), every event sits on the half-clock grid:
@@ -206,15 +206,18 @@ Both detectors acquire exactly 10.0 us, two tone periods, and hold from the
 freeze until ``pd_rst`` rises. ``cmp`` is read 1.0 us after the strobe rises,
 at the edge where both comparator clocks fall.
 For even r that is a falling edge, and a falling-edge flop keeps ``cmp`` for
-the rising edge that takes the decision. For r = 8 and 9 the read and the
-reset fall in the first cycle of the next step. For the last bit they fall at
-cycle 281 at the latest, which is why ``ready`` waits for cycle 282. From
-each decision to the next release the master has 28.5 us to settle on the new
-trial code.
+the rising edge that takes the decision. The read and the reset fall inside
+the step for every r, for the last bit at cycle 291 at the latest, which is
+why ``ready`` waits for cycle 292. From
+each decision to the next release the master has 33.5 us to settle on the new
+trial code. The steps were 40 cycles (28.5 us) until the master was seen still
+moving at the decisions (Master, bias and top-level notes, Tune settling before
+the fine decisions), and the lock phase gave up ten cycles to keep ``ready``
+inside 300 us.
 
 For the first example above (r = 0) the first fine step releases at cycle
-105.0, freezes at 115.0, turns the preamp on at 115.5, clocks the latch at
-116.0, reads at 116.5, and decides and resets the detectors at 117.0.
+95.0, freezes at 105.0, turns the preamp on at 105.5, clocks the latch at
+106.0, reads at 106.5, and decides and resets the detectors at 107.0.
 
 Half-cycle outputs
 ------------------
@@ -224,7 +227,7 @@ each is taken from a falling-edge flop that copies it half a cycle later. The
 strobe's rising-edge flop is high in cycle 10 of the fine window (counted from
 the release) for even r and in cycle 11 for odd r. For odd r that flop is the
 strobe, and for even r its falling-edge copy is. The select (bit 0 of
-``release_half``) is set at cycle 70 while all these flops rest and then stays
+``release_half``) is set at cycle 65 while all these flops rest and then stays
 put, so the selection cannot glitch.
 
 ``latch`` is the AND of a rising-edge flop that is high in cycle 11 of the
@@ -298,7 +301,7 @@ the checks, each counted in ``failures``:
 - 14 aux latch clocks, five main strobes with one latch clock each, the LSB
   decision taken before ``ready``
 - the final trim at the nearest step and the code at the search's floor
-  (with ``half`` set at ready), ``ready`` at cycle 282 and within 300 us of
+  (with ``half`` set at ready), ``ready`` at cycle 292 and within 300 us of
   ``en``. A trim on the step below the nearest one, which a search without
   the half-step offset would give, is printed as ``coarse_rounding_misses``
   (0 in ``make logic-figures``) and not counted in ``failures``
@@ -390,7 +393,9 @@ Results
 -------
 
 These figures come from the RTL (testbenches and d_cosim) and from the routed
-layout (flow), with the files as they are here.
+layout (flow), with the files as they are here, except the two d_cosim times,
+which are from the sequence with 40-cycle fine steps and have not been rerun
+(ready now comes at cycle 292, about 293.2 us after ``en``).
 
 ===========================  ========  ======================================================
 Figure                       Value     Run
@@ -403,12 +408,12 @@ release_delay_lag200_max_us  2.236     ``make logic-figures``, sweep at d = 0.2 
 unknown_outputs              0         ``make logic-figures`` and ``make logic-gate-figures``
 coarse_rounding_misses       0         ``make logic-figures`` and ``make logic-gate-figures``
 violations                   0         ``make flow-figures``, density rules left out
-setup_slack_slow_ns          298.494   ``make flow-figures``
-hold_slack_slow_ns           0.599     ``make flow-figures``
-setup_slack_fast_ns          299.258   ``make flow-figures``
-hold_slack_fast_ns           0.130     ``make flow-figures``
-ready_us                     283.204   ``make cosim-figures``, from ``en`` rising
-release_us                   106.704   ``make cosim-figures``, first release from ``en``
+setup_slack_slow_ns          298.607   ``make flow-figures``
+hold_slack_slow_ns           0.513     ``make flow-figures``
+setup_slack_fast_ns          299.300   ``make flow-figures``
+hold_slack_fast_ns           0.093     ``make flow-figures``
+ready_us                     283.204   ``make cosim-figures``, from ``en`` rising, 40-cycle steps
+release_us                   106.704   ``make cosim-figures``, first release from ``en``, 40-cycle steps
 acquire_us                   10        ``make cosim-figures``
 ===========================  ========  ======================================================
 

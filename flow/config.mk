@@ -15,10 +15,11 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-# The power ring needs a core of about 100 um, so the die is larger than the
-# logic asks for.
-export DIE_AREA = 0 0 150 150
-export CORE_AREA = 25 25 125 125
+# The power ring needs a core of about 100 um. The 45-cycle fine steps made the
+# step decode about 20 % larger, and global placement then needed more than
+# a 110 um core (101 % with the pin-density allowance).
+export DIE_AREA = 0 0 180 180
+export CORE_AREA = 25 25 155 155
 export PLACE_DENSITY = 0.5
 
 # The stock tracks miss the cell grid, which slows the router badly.

@@ -44,13 +44,13 @@ module cal_ctrl #(
   localparam int COARSE_STEP = 10;
   localparam int COARSE_PACKETS = 8;
   localparam int LOCK_START = 50;
-  localparam int TONE_START = 60;
-  localparam int FINE_START = 80;
-  localparam int FINE_STEP = 40;
+  localparam int TONE_START = 55;
+  localparam int FINE_START = 70;
+  localparam int FINE_STEP = 45;
   localparam int FINE_SETTLE = 25;
   localparam int ACQUIRE = 10;
   localparam int READ = 12;
-  localparam int DONE_CYCLE = 282;
+  localparam int DONE_CYCLE = 292;
 
   // Reset synchroniser
   // en clears everything at once, but its release is asynchronous to clk, so
@@ -150,9 +150,8 @@ module cal_ctrl #(
 
   // Step position of the next cycle
   // Each fine bit runs from its release in cycle release_cycle to its read
-  // READ cycles later. For the last two release slots the read falls in the
-  // first cycle of the next step, and for the last bit in cycle 281, which is
-  // why done waits for cycle 282.
+  // READ cycles later, inside its step for every release slot, for the last
+  // bit in cycle 291 at the latest, which is why done waits for cycle 292.
   logic coarse, done;
   logic [1:0] coarse_bit;
   logic [3:0] coarse_tick;

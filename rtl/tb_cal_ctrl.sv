@@ -14,8 +14,8 @@ module tb_cal_ctrl;
   // at COARSE_CODE with half set gives 1.6 % of it and the reference bit is
   // sized for the rest.
   localparam real COARSE_OFFSET_PCT = TRIM_STEP_PCT / 2.0;
-  localparam int READY_CYCLE = 282;
-  localparam int LAST_CYCLE = 300;
+  localparam int READY_CYCLE = 292;
+  localparam int LAST_CYCLE = 310;
   localparam int LAST_HALF = 2 * LAST_CYCLE + 1;
 
   // Release window after the output peak, in ns
@@ -346,12 +346,12 @@ module tb_cal_ctrl;
     x_cref = c < 50;
     x_byp = c < 50;
     x_ready = c >= READY_CYCLE && phase_found;
-    x_mux = phase_found ? c < READY_CYCLE : c < 80;
+    x_mux = phase_found ? c < READY_CYCLE : c < 70;
     x_cal_on = x_mux;
     x_int_rst = c < 10 || (coarse && (c - 10) % 10 == 0 && h % 2 == 0) || c == 50;
     x_lock = c > 50 || (coarse && (c - 10) % 10 >= 1 && (c - 10) % 10 <= 8);
     x_aux_sel = c >= 50;
-    x_astrobe = (coarse && (c - 10) % 10 == 9) || (c >= 60 && c < 70);
+    x_astrobe = (coarse && (c - 10) % 10 == 9) || (c >= 55 && c < 65);
     x_alatch = x_astrobe && h % 2 == 1;
     x_pd_rst = 1'b1;
     x_pd_acq = 1'b0;
@@ -465,7 +465,7 @@ module tb_cal_ctrl;
     check(phase_found == want_phase, $sformatf("testbench model finds %s phase in %b", phase_found ? "a" : "no",
                                                 aux_given));
     for (int b = 0; b < 5; b++) begin
-      release_at[b] = 2 * (80 + 40 * b + 25) + slot;
+      release_at[b] = 2 * (70 + 45 * b + 25) + slot;
       decided_at[b] = release_at[b] + 23 + (slot % 2 == 0 ? 1 : 0);
     end
 
