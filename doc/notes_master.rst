@@ -324,3 +324,76 @@ leg, for a gap of 1.5 to 2.8 ns. The master bench then stopped at its initial
 time point at fast_cold and 0.6 ns after a falling clock edge at 72.0 us at
 slow_hot, and the whole circuit at tt stopped 1 ns after a falling clock edge
 at 178.0 us, so the chains were not kept.
+
+Replica did not track the slave over temperature
+------------------------------------------------
+
+The replica's triode NMOS was one 8u/28u device and RQ's one 8u/4.79u,
+against 8u/7u in every other slave string. The threshold of this device
+depends on its length, so per unit of string the 28u device conducted 12 to
+16 % more than the 7u one and the 4.79u device 4 % less, and both differences
+moved with temperature. ``make tracking`` holds the master at code 16 and
+trim 8 at tt, lets it lock for 120 us and then compares, at that vtune, four
+7-unit slave strings (small signal, both ends at vcm) with the replica
+(between vtop and vref, its current taken at the vref end as the integrator
+sees it). Schematic, ``runs/master.toml`` bench ``tracking``.
+
+Every triode device of the replica and of RQ is now the slave's unit device.
+The replica has four in series. RQ has two in parallel in series with five
+in parallel, 0.7 of a 7-unit string's NMOS where 4.79 units would want 0.684,
+and 4.81 units of poly make up the rest, so RQ over R stays 0.689 and Q is
+kept. Two groups of three (2/3) with 4.847 units matched as well at the tt
+lock, but they left RQ 1.2 % high per unit at the top of the tune range at
+fast_cold, and the core's string_scaling check failed.
+
+That left 0.35 % of drift, which was the replica's gate current. At 125 degC
+the four devices draw about 1.3 nA from vtune, against 0.31 uA of replica
+current, and with the group at vg all of it was integrated as replica
+current (0.2 nA at -40 degC). The group now sits at the vtop end, where the
+gate current goes into the vtop buffer. To keep the group centred on vcm the
+ladder was turned round: vtop is one unit (VDD/160) above vcm and vref
+twelve units below it, so the span is still 13 units.
+
+=====================================  ========  ========  ========
+string ratio (4 R7 over the replica)   -40 degC  27 degC   125 degC
+=====================================  ========  ========  ========
+8u/28u replica, 8u/4.79u RQ            1.0340    1.0192    1.0157
+unit devices, group at vg (W 12u)      1.0004    1.0013    1.0039
+unit devices, group at vtop (W 12u)    0.9988    0.9986    0.9989
+=====================================  ========  ========  ========
+
+The last row spreads 0.04 %, and RQ over one 7-unit string reads 0.6889,
+0.6887 and 0.6886 (it was 0.6937, 0.6888 and 0.6873). The centre of the
+replica's NMOS group sits 0.4 to 1.3 mV above vcm. The first row's replica
+locked at vtune 0.674, 0.714 and 0.745 V, the last at 0.645, 0.663 and
+0.715 V, lower because the devices are now wider (see Tune range at
+slow_hot).
+
+Tune range at slow_hot
+----------------------
+
+With the codes held, slow_hot gave vtune 0.797 V at code 16, 0.901 V at
+code 24 and 0.907 V at code 28, so the master had no range left above about
+code 22. A hand run of the master alone at slow_hot (ss, 125 degC, 1.08 V,
+trim 2, code 28, schematic) showed where it stopped. The integrator and the
+hold went on to 1.04 V, but the tune buffer's output stayed at 0.908 V. Its
+NMOS input pair works under a PMOS mirror load, whose diode held the pair's
+drains at 0.58 V, so the input device left saturation once the hold passed
+about 0.9 V. The static need was larger still: the replica against the bank
+(trim 2) asked for 0.80 V at code 16 and 1.09 V at code 31.
+
+Two changes give the range. Every triode device is now 12u/7u (W/L 12 per
+unit instead of 8), which takes the same NMOS resistance at two thirds of
+the overdrive. The buffer's PMOS loads are 24u wide (ng=4) instead of 6u,
+which lowers their |VGS| and lets the output reach 1.005 V at slow_hot and
+1.09 V at fast_cold (DC sweep of the buffer alone, schematic). The 24 pF of
+gates now sit behind 100 kOhm instead of 200 kOhm, for the same 2.7 us.
+
+In a master-alone run held at slow_hot and stepped through codes 16, 24, 28,
+30 and 31 every 40 us, vtune reached 0.801, 0.882, 0.941 and 0.972 V, and at
+code 31 the buffer was at its knee (hold 44 mV above vtune). This is more
+than the static estimate of 0.91 V at code 31, which took the bank with its
+half bit set and the switched-capacitor resistor as ideal. At fast_cold, stepped down through codes 8, 4, 2
+and 1, vtune settled at 0.609 to 0.592 V, which the buffer follows within
+15 mV. Codes up to 30 therefore have headroom at slow_hot, and code 31 is at
+the edge.

@@ -12,7 +12,7 @@ fixed tracks.
 .. image:: slave_core_layout.png
 
 ``doc/slave_core_layout.png`` is drawn by ``layout/plot.py`` (``make
-layout-plot``). The cell is 300.3 um by 366.1 um (0.110 mm²), which is 73 %
+layout-plot``). The cell is 330.4 um by 366.8 um (0.121 mm²), which is 81 %
 of the 0.15 mm² that the architecture allows for the whole core. The dummy
 ring takes 30 of the 70 MIM units, and the 10.6 um channels between MIM rows
 are wider than the rules need, so the array can still shrink.
@@ -43,7 +43,7 @@ even number of equal bars, w = 1 um, at a 2 um pitch in one row:
 String      Units   Bars  Bar length
 ==========  ======  ====  ============
 R1, R2, R3  7       8     23.58 um
-RQ          4.79    6     21.50 um
+RQ          4.81    6     21.59 um
 ==========  ======  ====  ============
 
 The left half of the row takes half the bars of every string in turn
@@ -61,7 +61,11 @@ Trim slices
 Each string has a 16 um slice below the fixed poly. It holds eight bars
 (seg3 as four, seg2 as two, seg1 and seg0 as one each), and above them the
 four trim switches, the bypass and the triode group, all one-finger
-sg13_lv_nmos, with a substrate tie at its right edge. The slices are placed
+sg13_lv_nmos, with a substrate tie at its right edge. RQ's triode group is
+seven of the unit devices (two in parallel from ``mid`` to ``n``, five in
+parallel from ``n`` to ``b``), so its slices are 71.2 um wide, with ``n`` on
+its own channel track and a substrate tie after every second device to keep
+every active area within the 20 um of the latch-up rule. The slices are placed
 ``r1sp r1tp rqp r2p r3p r3n r2n rqn r1tn r1sn``, mirrored about the middle,
 and two dummy bars on ``vss`` end the row on each side. The string's ``b``
 end leaves downward along the bypass drain, to a port label or to its
@@ -70,8 +74,8 @@ virtual-ground line in the distribution channel.
 =====================  ================  ================
 Device                 R1, R2, R3        RQ
 =====================  ================  ================
-trim switch, bypass    10 / 0.13 um      14.615 / 0.13 um
-triode group           8 / 7 um          8 / 4.79 um
+trim switch, bypass    10 / 0.13 um      14.555 / 0.13 um
+triode group           12 / 7 um         7 of 12 / 7 um
 =====================  ================  ================
 
 MIM array
@@ -130,29 +134,34 @@ mean. Q follows RQ over R, so this bounds the shift of Q by the drawing. Its
 planted fault (``layout_t0_short``) moves the t0 tap of every slice onto
 bar 6, which shorts t0 to t1, and LVS must fail.
 
-The results below come from ``signoff run signoff/slave_core.toml`` on this
-tree, which ended SIGNOFF PASS, and from ``signoff sim
-signoff/slave_core.toml core_strings --corner CORNER --schematic`` for the
-schematic column.
+The results below come from ``signoff run signoff/slave_core.toml`` (``make
+signoff-layout``) on this tree, which ended SIGNOFF PASS.
 
 =============================  =============================================
 Check                          Result
 =============================  =============================================
 DRC, kit KLayout deck          0 errors (front end, back end, maximal deck)
-LVS                            match, 24 ports
-area                           109,940 um²
-wiring capacitance             2,690 fF in all, extracted
-string_scaling, tt             0.32 % extracted, 0.17 % schematic
-string_scaling, slow_hot       0.45 % extracted, 0.33 % schematic
-string_scaling, fast_cold      0.29 % extracted, 0.10 % schematic
-resistance per unit, tt        10.615 kOhm extracted, 10.513 kOhm schematic
+LVS                            match, 162 devices and 24 ports
+area                           121,212 um²
+wiring capacitance             3,227 fF in all, extracted
+string_scaling, tt             0.67 % extracted
+string_scaling, slow_hot       0.67 % extracted
+string_scaling, fast_cold      0.69 % extracted
+resistance per unit, tt        10.325 kOhm extracted
 planted fault                  caught by LVS
 =============================  =============================================
+
+RQ is built from the unit device (Master, bias and top-level notes, Replica
+did not track the slave over temperature). Most of the
+string_scaling figure is RQ by design: the bench holds vtune at 0.75 VDD,
+where the NMOS carry little, and RQ's 4.81 units of poly then read 0.5 %
+high per unit against its nominal 4.79. With the former 8u/4.79u device the
+figures were 0.32, 0.45 and 0.29 % extracted.
 
 The drawn strings are 1.0 % above the schematic at tt because every bar has
 its own pair of contacts (about 70 ohm a pair): a 7 unit string has 16
 pieces where the schematic has 5. The master's replica is still the
-schematic ``rmos``, so until it is drawn the same way the slave sits about
+schematic ``rmos_replica``, so until it is drawn the same way the slave sits about
 1 % low in corner before calibration, which the bank takes up (about 1.5 LSB).
 
 The largest wiring capacitances are the outputs to ``vss`` (86 to 105 fF a
