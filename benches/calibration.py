@@ -17,7 +17,7 @@ from measure.shape import fit_lowpass  # noqa: E402
 PARENTS = ["rmos", "biquad", "master", "leewaytune"]
 EN_RISE = 2e-6
 CLOCK = 1e-6
-SETTLE_AFTER_READY = 20e-6
+SETTLE_AFTER_READY = 30e-6
 READY_BUDGET = 300e-6
 TONE_PHASE_DEG = float(os.environ.get("SIGNOFF_TONE_DEG", "18"))
 TONE_DELAY = float(os.environ.get("SIGNOFF_TONE_DELAY_US", "0")) * 1e-6
@@ -25,6 +25,8 @@ HOLD_RUN = 200e-6
 STOPBAND_HZ = (1e6, 10e6, 20e6, 50e6)
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
+FINE_DECISIONS = 5
+SETTLE_WINDOW = 5e-6
 
 
 def columns(path, count):
@@ -43,7 +45,7 @@ def transient(folder, header, netlist, vdd):
     link = folder / "cal_ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
-    probes = ["v(vtune)", "v(ready)", *(f"v({pin})" for pin in CODE_PINS + TRIM_PINS), "i(vsupply)"]
+    probes = ["v(vtune)", "v(ready)", "v(latch)", *(f"v({pin})" for pin in CODE_PINS + TRIM_PINS), "i(vsupply)"]
     text = f"""* leewaytune calibration, whole circuit from en
 {includes(header, netlist, PARENTS)}
 .model cal_ctrl_cosim d_cosim(simulation="ivlng" sim_args=["./cal_ctrl.vvp"])
@@ -80,9 +82,9 @@ cvcm vcm 0 1p
 .tran 20n {stop} uic
 .control
 set wr_singlescale
-save v(xtop.vtune) v(ready) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
+save v(xtop.vtune) v(ready) v(xtop.latch) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
 run
-wrdata transient.txt v(xtop.vtune) v(ready) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
+wrdata transient.txt v(xtop.vtune) v(ready) v(xtop.latch) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
 rusage totiter
 .endc
 .end
@@ -235,6 +237,22 @@ def stopband(frequency, gain):
         print(f"stop_{point / 1e6:g}mhz_db = {value:.2f}")
 
 
+def settling(time, vtune, latch, vdd):
+    """Largest swing of vtune in the last SETTLE_WINDOW before each rise of the main latch clock."""
+    high = latch > vdd / 2
+    rises = time[1:][high[1:] & ~high[:-1]]
+    if len(rises) != FINE_DECISIONS:
+        sys.exit(f"the main latch clock rose {len(rises)} times, not {FINE_DECISIONS}")
+    swings = []
+    for index, rise in enumerate(rises):
+        window = (time >= rise - SETTLE_WINDOW) & (time <= rise)
+        swing = 1e3 * (vtune[window].max() - vtune[window].min())
+        print(f"fine{index}_us = {(rise - EN_RISE) * 1e6:.2f}")
+        print(f"fine{index}_settle_mv = {swing:.3f}")
+        swings.append(swing)
+    return max(swings)
+
+
 def bits(values, vdd):
     code = 0
     for value in values:
@@ -267,7 +285,7 @@ def main():
     print(f"tone_deg = {TONE_PHASE_DEG:g}")
     print(f"tone_delay_us = {TONE_DELAY * 1e6:g}")
 
-    time, (vtune, ready, *pins, supply) = transient(folder, header, netlist, vdd)
+    time, (vtune, ready, latch, *pins, supply) = transient(folder, header, netlist, vdd)
     print(f"transient_cpu_min = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.1f}")
     code = bits([pin[-1] for pin in pins[:5]], vdd)
     trim = bits([pin[-1] for pin in pins[5:]], vdd)
@@ -279,6 +297,7 @@ def main():
         print("ready never rose; no corner, ready time or current is measured")
         return 1
     print(f"ready_us = {(ready_at - EN_RISE) * 1e6:.3f}")
+    print(f"settle_mv = {settling(time, vtune, latch, vdd):.3f}")
     end = time[-1]
     print(f"idd_ready_ua = {-window_average(time, supply, ready_at + 2e-6, end) * 1e6:.2f}")
     tune = window_average(time, vtune, end - 20 * CLOCK, end)
