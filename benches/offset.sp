@@ -19,14 +19,14 @@ vout out_source 0 dc {vcm+amp_out} sin({vcm} {amp_out} 200k 0 0 90) ac 1
 rout out_source outn 1k
 cload outn 0 2p
 
-* reset released 1.875 us after the output peak at 42.5 us, holds frozen 10 us later
+* reset released 1.875 us after the output peak at 22.5 us, holds frozen 10 us later
 * This starts the window midway between an output peak and the next reference
 * peak. The preamp is enabled 0.5 us after the freeze, the latch 0.5 us after that,
 * and the decision is read just before rst rises again 1 us after the preamp.
-vrst rst_source 0 pwl(0 {vdd} 44.375u {vdd} 44.376u 0 55.875u 0 55.876u {vdd})
-vacq acq_source 0 pwl(0 0 44.375u 0 44.376u {vdd} 54.375u {vdd} 54.376u 0)
-vpre pre_source 0 pwl(0 0 54.875u 0 54.876u {vdd} 55.875u {vdd} 55.876u 0)
-vlat lat_source 0 pwl(0 0 55.375u 0 55.376u {vdd} 55.875u {vdd} 55.876u 0)
+vrst rst_source 0 pwl(0 {vdd} 24.375u {vdd} 24.376u 0 35.875u 0 35.876u {vdd})
+vacq acq_source 0 pwl(0 0 24.375u 0 24.376u {vdd} 34.375u {vdd} 34.376u 0)
+vpre pre_source 0 pwl(0 0 34.875u 0 34.876u {vdd} 35.875u {vdd} 35.876u 0)
+vlat lat_source 0 pwl(0 0 35.375u 0 35.376u {vdd} 35.875u {vdd} 35.876u 0)
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
 xacq acq acq_source vdd 0 sg13g2_buf_1
@@ -44,9 +44,18 @@ xout outn_matched hold_out rst rstb acq acqb level ib_out vdd 0 peak_detector
 xcmp hold_ref hold_out pre lat decision ib_cmp vdd 0 comparator
 xload decision_b decision vdd 0 sg13g2_inv_1
 
+* coupling capacitors charged as in the periodic state
+* The operating point charges each coupling capacitor to its input's value at t = 0, and the
+* error left on the gate decays with the 5 us of the coupling. Started from the operating point,
+* the output detector's gate sat about 57 mV off its periodic level, so the window waited 44 us.
+* We hold each gate at its periodic value at t = 0, from the AC response at 200 kHz, and the
+* window starts 20 us earlier with the same decisions.
+.param gate_ref=0 gate_out=0
+.ic v(xref.gate)={gate_ref} v(xout.gate)={gate_out}
+
 .control
 set num_threads=1
-save tonep tonen outn
+save tonep tonen outn xref.gate xout.gate
 ac lin 1 200k 200k
 let pin_gain = mag(v(tonep)-v(tonen))/2
 let out_gain = mag(v(outn))
@@ -59,6 +68,12 @@ set out_gain = $&out_gain
 set low = $&low
 set high = $&high
 
+* gate values at t = 0 for sin on the tone pins and cos at the output
+let gate_ref = 0.1*imag(v(xref.gate))
+let gate_per_amp = real(v(xout.gate))
+set gate_ref = $&gate_ref
+set gate_per_amp = $&gate_per_amp
+
 * bisection kept in shell variables, because every tran opens a new plot
 * The step is 5 ns, since at 20 ns the peak detection error moved the trip point by
 * 2.5 mV. Halving it again moved the held difference by 0.01 mV.
@@ -67,15 +82,19 @@ set flips = 0
 repeat 10
   let mid = ($low + $high)/2
   set mid = $&mid
+  let gate_out = $mid*$gate_per_amp
+  set gate_out = $&gate_out
   alterparam amp_out = $mid
+  alterparam gate_ref = $gate_ref
+  alterparam gate_out = $gate_out
   reset
-  tran 5n 55.87u 0 5n
+  tran 5n 35.87u 0 5n
   let finish = time[length(time) - 1]
-  if finish < 55.865e-6
+  if finish < 35.865e-6
     echo "error: the transient stopped before the read"
     quit 1
   end
-  meas tran decision_v find v(decision) at=55.865u
+  meas tran decision_v find v(decision) at=35.865u
   let level = decision_v - 0.5*v(vdd)[0]
   if level > 0
     set high = $mid
