@@ -95,3 +95,9 @@ coarse-decisions:
 # master alone at tt, ten fixed seeds: coarse decision and lock error
 master-mismatch:
 	$(SIGNOFF) sim runs/master.toml master_mismatch --corner tt -j 1 --out build/runs/master_mismatch
+
+# master alone through the calibration sequence at tt, each simulator setting against the tight
+# reference; SEQUENCE_SETTINGS picks the settings (about 70 CPU minutes for the default four)
+.PHONY: master-sequence
+master-sequence: cosim
+	$(SIGNOFF) sim runs/master.toml master_sequence --corner tt -j 1 --out build/runs/master_sequence
