@@ -100,3 +100,9 @@ master-mismatch:
 .PHONY: tracking
 tracking:
 	$(PYTHON) runs/tracking.py
+
+# master alone through the calibration sequence at tt, each simulator setting against the tight
+# reference; SEQUENCE_SETTINGS picks the settings (about 70 CPU minutes for the default four)
+.PHONY: master-sequence
+master-sequence: cosim
+	$(SIGNOFF) sim runs/master.toml master_sequence --corner tt -j 1 --out build/runs/master_sequence
