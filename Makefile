@@ -95,3 +95,8 @@ coarse-decisions:
 # master alone at tt, ten fixed seeds: coarse decision and lock error
 master-mismatch:
 	$(SIGNOFF) sim runs/master.toml master_mismatch --corner tt -j 1 --out build/runs/master_mismatch
+
+# master alone in lock at codes 4, 16 and 27: replica current against C (vtop - vref) f, every corner
+.PHONY: sc-accuracy
+sc-accuracy:
+	$(SIGNOFF) sim runs/master.toml sc_accuracy --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2 --out build/runs/sc_accuracy
