@@ -20,11 +20,15 @@ rload2 vdd ibcmp 20k
 rload3 vdd ibaux 20k
 """
 
-# The bank and the replica load the virtual ground as in p1. The replica's far end goes to the
-# buffered vref, an AC ground like vtop, so no DC current needs a path round the integrator, and
-# 10 MOhm with a 0.4 V source sets the output near its lock level with a pole far below crossover.
-LOOP = """xlbr vref lref lref ib3 vdd 0 opamp_int
-xloa lref lvg loa ib1 vdd 0 opamp_int
+# The bank and the replica load the virtual ground as in p1, and the ramp compensation sits at the
+# op-amp's reference as in the master. The replica's far end goes to the buffered vref, an AC ground
+# like vtop, so no DC current needs a path round the integrator, and 10 MOhm with a 0.4 V source
+# sets the output near its lock level with a pole far below crossover.
+LOOP = """xlbr vref lref lref ib3 vdd 0 opamp_ref
+xloa lri lvg loa ib1 vdd 0 opamp_int
+xlcd lout lri cap_cmim w=5.5u l=5.5u
+xlrd lri lref 0 rppd w=0.5u l=288u
+xlcg lri 0 cap_cmim w=14.1u l=14.1u
 vbreak lout loa dc 0 ac 1
 xlcint lvg lout cap_cmim w=36.45u l=36.45u
 vlsh0 lsh0 0 {sh0}

@@ -2,11 +2,12 @@
 .subckt master vtop vref vtune p1 p2 ps lock sh0 sh1 sh2 sh3 byp rst rstb b0 b1 b2 b3 b4 half cref ib ibf ibt ibr hold href vdd vss
 
 * reference buffers
-* The bank takes 0.3 pC from vtop at every p1. From the ladder's 22 kOhm that dip averages 7 mV, which
+* The bank takes 0.3 pC from vtop at every p2. From the ladder's 22 kOhm that dip averages 7 mV, which
 * the replica sees and the sampled bank does not, so the master came out 7 % off. Two-stage followers
-* hold both references within microvolts on average.
-xbt vtop vtopb vtopb ibt vdd vss opamp_int
-xbr vref vrefb vrefb ibr vdd vss opamp_int
+* hold both references within microvolts on average. Their second pole sits above the crossover
+* with the bank on the output, so the bank's kick settles within its phase.
+xbt vtop vtopb vtopb ibt vdd vss opamp_ref
+xbr vref vrefb vrefb ibr vdd vss opamp_ref
 xcdt vtopb vss cap_cmim w=40u l=40u  $ 2.4 pF, 54 mV kick recovered within p1
 xcdr vrefb vss cap_cmim w=40u l=40u
 
@@ -25,7 +26,16 @@ xsr2 right p1 vg vss sg13_lv_nmos w=1u l=0.13u ng=1  $ 0.6 fC injected, 0.2 % of
 xbank left right b0 b1 b2 b3 b4 half cref vss cap_bank
 
 * integrator
-xoa vrefb vg intout ib vdd vss opamp_int
+xoa vri vg intout ib vdd vss opamp_int
+
+* ramp compensation
+* The op-amp needs slope / GBW at vg to keep the output ramping with the replica's current, and the
+* packet takes that error along as p1 opens (2 % at slow_hot, code 27). A high-pass from the output
+* lowers the op-amp's reference by the same amount during the ramp, so vg meets vrefb at the end of
+* p1. It passes no DC, so vg keeps its average.
+xcd intout vri cap_cmim w=5.5u l=5.5u  $ 46 fF
+xrd vri vrefb vss rppd w=0.5u l=288u  $ 147 kOhm, 6.8 ns with xcd
+xcg vri vss cap_cmim w=14.1u l=14.1u  $ 0.3 pF, so the output reaches the reference at an eighth only
 xcint vg intout cap_cmim w=36.45u l=36.45u  $ 2 pF, 0.17 V sawtooth; at 1 pF the sampled loop oscillated
 xrn intout rst vg vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrp intout rstb vg vdd sg13_lv_pmos w=2u l=0.13u ng=1
