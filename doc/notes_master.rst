@@ -324,3 +324,115 @@ leg, for a gap of 1.5 to 2.8 ns. The master bench then stopped at its initial
 time point at fast_cold and 0.6 ns after a falling clock edge at 72.0 us at
 slow_hot, and the whole circuit at tt stopped 1 ns after a falling clock edge
 at 178.0 us, so the chains were not kept.
+
+Switched-capacitor resistor in lock
+-----------------------------------
+
+``make sc-accuracy`` runs ``benches/sc_accuracy.py`` on the master alone at
+every corner and at codes 4, 16 and 27. For each code it takes the bank's
+capacitance C from an AC run of ``cap_bank``, picks the trim whose replica
+comes nearest 1/(f C) at vtune = 0.75 V, and then holds vtune with a source
+and moves it until the integrator's drift over ten clocks shows the bank and
+the replica within 0.05 % (``unbalance_pct``). The master's own loop would need
+10 to 30 us per time constant, far longer than the few tens of clocks we can
+afford. The replica's current is integrated by the simulator on 1 pF through an
+ammeter at its top. The bench prints it against C (vtop - vref) f, with vtop
+and vref taken from the ladder (``error_pct``), and also the replica's
+resistance from its own average voltage (vtopb against the average of vg)
+against 1/(f C) (``tuning_pct``). Every ``error_pct`` must lie within 0.3 %.
+
+Where the charge went
+~~~~~~~~~~~~~~~~~~~~~
+
+We split the packet by reading vtopb, vrefb and vg just before each phase
+ends. The packet is C ((vtopb - vrefb) at the end of p2 + (vg - vrefb) at the
+end of p1), and at slow_hot, code 24, those terms account for the whole error
+(hand runs of the master deck with the bench's probes, schematic).
+
+* The integrator's dynamic error is by far the largest term. While the
+  replica's current ramps the output, the Miller op-amp needs slope / GBW at
+  vg, and the bank's right plate leaves vg with it as p1 opens. At slow_hot,
+  code 27, vg stood 1.80 mV above vrefb at the end of p1 (+2.1 % of the
+  packet). The term is Csc f / (Cint 2 pi GBW), so it grows with the code and
+  with temperature as GBW falls. It is a surplus, not a loss: the bank takes
+  more charge than C (vtop - vref), and more when hot. The note on the
+  integrator's dynamic error above assumed the bank would absorb it because it
+  was the same at every code. It is not.
+* The replica's triode NMOS draws gate current from vtune, and that current
+  reaches vg beside the replica's own. The integrator balances both against
+  the bank, so the replica's current falls short by the gate current. A DC
+  operating point of the 28-unit string at fast_hot gives 1.3 nA at
+  vtune = 0.65 V and 3.7 nA at 0.75 V (0.5 % and 1.2 %), and at tt 0.55 nA at
+  0.75 V. This is the loss at 125 degC that grows with the code, because higher
+  codes need more vtune.
+* The reference buffers' finite gain leaves vtopb 0.17 mV and vrefb 0.03 mV
+  below the ladder at slow_hot with ``opamp_int`` (-0.16 %), and 0.30 and
+  0.17 mV with the new buffers below (-0.14 %). Their ringing had mostly died
+  out by the end of p2 in the master alone (0.04 to 0.14 mV left at slow_hot,
+  code 24).
+* The integrator's finite gain moves vg by 0.16 mV when its output goes from
+  0.65 to 0.77 V at fast_hot (0.15 %).
+* Leakage through the off reset and coarse switches into vg is a few pA
+  (ammeters at every branch of vg, tt, code 16).
+
+Fixes
+~~~~~
+
+The integrator's reference is now taken from vrefb through 147 kOhm, and
+46 fF from the integrator's output feeds it, with 0.3 pF to ground. During a
+ramp the reference is lowered by R C times the slope, 6.8 ns against a 1/GBW
+that we estimate at 7 to 13 ns over the corners, so vg meets vrefb as p1 opens. The network
+passes no DC and the average of vg is unchanged. Fed back positively, the
+output reaches the op-amp's reference at an eighth only at high frequency,
+below the Cint feedback factor of 0.35 in p1. We set R C so that the error
+is centred over the corners. 9.4 ns moved every corner by -1.1 to -2.1 %
+(then tt -0.56 to -0.61 %, slow_cold -0.71 to -0.86 %), which was too far. A fixed
+R C cannot follow GBW over temperature, so 0.2 to 0.3 % of spread remains.
+
+The reference buffers are now a Miller op-amp of their own (``opamp_ref``)
+with a 10 uA input stage, a 30 uA output stage and 2 pF of compensation, in
+place of ``opamp_int``. As followers with the bank on the output (6.1 pF in
+all) ``opamp_int`` had 32 degrees of phase margin at slow_hot and tt, and
+``opamp_ref`` has 68 and 69 degrees, with 83 and 84 degrees on the 2.4 pF
+decoupling alone (AC of the follower loop, schematic). At slow_hot, code 27,
+the bank's kick at the start of p2 (-16 mV) overshoots by 4.2 mV once and is
+within 10 uV of its final value 250 ns before p2 ends. With ``opamp_int`` it
+rang at ±11 mV with a 200 ns period and was still 0.2 mV off 400 ns into the
+phase. The two buffers take 40 uA more than before.
+
+Results
+~~~~~~~
+
+``error_pct`` before (the committed master) and after the two changes, from
+``make sc-accuracy`` (schematic):
+
+==========  ====  ==============  =============
+Corner      Code  Before (%)      After (%)
+==========  ====  ==============  =============
+tt          4     +0.847          -0.032
+tt          16    +1.070          +0.082
+tt          27    +1.254          +0.121
+slow_cold   4     +1.095          -0.130
+slow_cold   16    +1.175          -0.161
+slow_cold   27    +1.324          -0.122
+slow_hot    4     +1.103          +0.087
+slow_hot    16    +1.413          +0.131
+slow_hot    27    +1.754          +0.245
+fast_cold   4     +0.776          +0.034
+fast_cold   16    +0.850          -0.033
+fast_cold   27    +0.690          -0.140
+fast_hot    4     +0.686          -0.414
+fast_hot    16    -0.207          -1.235
+fast_hot    27    +0.120          -1.038
+==========  ====  ==============  =============
+
+Every corner but fast_hot is now within 0.3 %. fast_hot fails at every code,
+and the replica's gate current accounts for most of it (vtune 0.65 V at
+code 4, 0.75 V at codes 16 and 27). Before the change the integrator's surplus
+hid it. The fix belongs to the replica string: less gate area at vg, or a
+gate current that the slave's strings see in the same proportion.
+
+``tuning_pct`` now reads +0.20 to +0.58 % outside fast_hot (+0.80 to
++1.76 % there), against -0.38 to -1.28 % before. The replica sees the average
+of vg, which the transfer pulls about 0.5 to 0.9 mV below vrefb, and the bank
+does not see that average.
