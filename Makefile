@@ -106,3 +106,8 @@ tracking:
 .PHONY: master-sequence
 master-sequence: cosim
 	$(SIGNOFF) sim runs/master.toml master_sequence --corner tt -j 1 --out build/runs/master_sequence
+
+# master alone in lock at codes 4, 16 and 27: replica current against C (vtop - vref) f, every corner
+.PHONY: sc-accuracy
+sc-accuracy:
+	$(SIGNOFF) sim runs/master.toml sc_accuracy --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2 --out build/runs/sc_accuracy
