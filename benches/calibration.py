@@ -25,7 +25,7 @@ HOLD_RUN = 200e-6
 CODE_PINS = ["code4", "code3", "code2", "code1", "code0"]
 TRIM_PINS = ["trim3", "trim2", "trim1", "trim0"]
 FINE_DECISIONS = 5
-SETTLE_WINDOW = 5e-6
+SETTLE_CLOCKS = 5
 
 
 def columns(path, count):
@@ -227,19 +227,25 @@ wrdata response.txt gain arg
 
 
 def settling(time, vtune, latch, vdd):
-    """Largest swing of vtune in the last SETTLE_WINDOW before each rise of the main latch clock."""
+    """Largest change of vtune's one-clock average over the last SETTLE_CLOCKS before each rise
+    of the main latch clock, and the largest peak-to-peak of vtune itself there."""
+    # vtune dips by about 2 mV for 150 ns after every falling clock edge (the vtop buffer's kick
+    # through the replica's gates), so the settling is read from one-clock averages.
     high = latch > vdd / 2
     rises = time[1:][high[1:] & ~high[:-1]]
     if len(rises) != FINE_DECISIONS:
         sys.exit(f"the main latch clock rose {len(rises)} times, not {FINE_DECISIONS}")
-    swings = []
+    swings, ripples = [], []
     for index, rise in enumerate(rises):
-        window = (time >= rise - SETTLE_WINDOW) & (time <= rise)
-        swing = 1e3 * (vtune[window].max() - vtune[window].min())
+        means = [window_average(time, vtune, rise - (clock + 1) * CLOCK, rise - clock * CLOCK)
+                 for clock in range(SETTLE_CLOCKS)]
+        window = (time >= rise - SETTLE_CLOCKS * CLOCK) & (time <= rise)
+        swings.append(1e3 * (max(means) - min(means)))
+        ripples.append(1e3 * (vtune[window].max() - vtune[window].min()))
         print(f"fine{index}_us = {(rise - EN_RISE) * 1e6:.2f}")
-        print(f"fine{index}_settle_mv = {swing:.3f}")
-        swings.append(swing)
-    return max(swings)
+        print(f"fine{index}_settle_mv = {swings[-1]:.3f}")
+        print(f"fine{index}_ripple_mv = {ripples[-1]:.3f}")
+    return max(swings), max(ripples)
 
 
 def bits(values, vdd):
@@ -285,7 +291,9 @@ def main():
         print("ready never rose; no corner, ready time or current is measured")
         return 1
     print(f"ready_us = {(ready_at - EN_RISE) * 1e6:.3f}")
-    print(f"settle_mv = {settling(time, vtune, latch, vdd):.3f}")
+    settle, ripple = settling(time, vtune, latch, vdd)
+    print(f"settle_mv = {settle:.3f}")
+    print(f"ripple_mv = {ripple:.3f}")
     end = time[-1]
     print(f"idd_ready_ua = {-window_average(time, supply, ready_at + 2e-6, end) * 1e6:.2f}")
     tune = window_average(time, vtune, end - 20 * CLOCK, end)
