@@ -393,9 +393,7 @@ Results
 -------
 
 These figures come from the RTL (testbenches and d_cosim) and from the routed
-layout (flow), with the files as they are here, except the two d_cosim times,
-which are from the sequence with 40-cycle fine steps and have not been rerun
-(ready now comes at cycle 292, about 293.2 us after ``en``).
+layout (flow), with the files as they are here.
 
 ===========================  ========  ======================================================
 Figure                       Value     Run
@@ -412,8 +410,8 @@ setup_slack_slow_ns          298.607   ``make flow-figures``
 hold_slack_slow_ns           0.513     ``make flow-figures``
 setup_slack_fast_ns          299.300   ``make flow-figures``
 hold_slack_fast_ns           0.093     ``make flow-figures``
-ready_us                     283.204   ``make cosim-figures``, from ``en`` rising, 40-cycle steps
-release_us                   106.704   ``make cosim-figures``, first release from ``en``, 40-cycle steps
+ready_us                     293.204   ``make cosim-figures``, from ``en`` rising
+release_us                   96.704    ``make cosim-figures``, first release from ``en``
 acquire_us                   10        ``make cosim-figures``
 ===========================  ========  ======================================================
 

@@ -191,3 +191,17 @@ the step's first cycle, ``lock`` runs the master's hold over cycles 1 to 8 and
 drops before cycle 9, and the aux comparator reads the hold. The routed flow
 still ends with no violation (setup slack 298.543 ns slow, hold slack
 0.122 ns fast, ``make flow-figures``).
+
+Longer fine steps did not place
+-------------------------------
+
+With 45-cycle fine steps, the tone read in cycles 55 to 64 and the fine
+search from cycle 70, synthesis gave 565 cells against 470, and global
+placement stopped on the 100 um core (105 % utilisation, then 101 % on a
+110 um core once the pin-density allowance was added). The step decode
+compares the counter with release cycles that are no longer multiples of
+eight. The core is now 130 um on a 180 um die, and ``make flow-figures``
+ends with no violation (setup slack 298.607 ns slow, hold slack 0.093 ns
+fast). The tone read could not simply start later, because ``no_tone`` is
+registered at cycle TONE_START + 10 and the no-tone stop at FINE_START
+needs it a cycle earlier.

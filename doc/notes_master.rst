@@ -397,3 +397,68 @@ half bit set and the switched-capacitor resistor as ideal. At fast_cold, stepped
 and 1, vtune settled at 0.609 to 0.592 V, which the buffer follows within
 15 mV. Codes up to 30 therefore have headroom at slow_hot, and code 31 is at
 the edge.
+
+Tune settling before the fine decisions
+---------------------------------------
+
+The master loop's time constant is Cint over the replica's transconductance
+to vtune, about Cint R Vov / (V rho) with V the 97.5 mV across the replica.
+In the master-alone run above (slow_hot, codes 16 to 31, schematic) it came
+to about 18 us, and vtune still moved 6 to 7 mV in the last 5 us of each
+40 us step. Two ways to speed it up failed. A 1 pF integrating capacitor
+(with 7 pF for the coarse search) doubled the integrator's dynamic error,
+and the same run then needed vtune 0.91 V at code 24 instead of 0.80 V and
+ran out of range from code 28. Moving the replica's NMOS to vtop had already
+taken its gate charge (3.6 pF) out of vg, where it added to Cint, and the
+18 us is after that change.
+
+The fine steps are now 45 cycles, which gives the master 33.5 us from a
+decision to the next release (Calibration logic, Fine step). The calibration
+bench prints ``settle_mv``, the largest change of vtune's one-clock average
+over the five clocks before each rise of the main latch clock, and
+``ripple_mv``, the raw peak-to-peak there. The raw node dips by about 2 mV
+for 150 ns after every falling clock edge, the vtop buffer's kick through
+the replica's gates, so its peak-to-peak does not show the settling.
+
+``signoff sim signoff/leewaytune.toml calibration --corner CORNER``, whole
+circuit, extracted core:
+
+=========  ====  ====  ==========  ======  =========  =========  ========
+Corner     code  trim  error (%)   q_fit   settle_mv  ripple_mv  ready_us
+=========  ====  ====  ==========  ======  =========  =========  ========
+tt         14    8     -0.318      0.7058  0.162      2.724      293.504
+slow_hot   14    2     +0.629      0.7109  0.142      2.676      293.504
+=========  ====  ====  ==========  ======  =========  =========  ========
+
+The settle figures were taken from the runs' own transients with the
+bench's settling function after the runs had printed the raw figure as
+``settle_mv``. Both searches stayed at codes 8 to 16, where vtune is low and
+the loop fast. From code 24 up at slow_hot the master-alone run says the
+loop is still too slow for 1 mV, so a search that goes there (a part that
+needs a high code at slow_hot) decides on a moving vtune.
+
+Corner against the code at slow_hot and fast_cold
+-------------------------------------------------
+
+With the bank code and the trim held (the calibration bench's held mode,
+``signoff sim signoff/leewaytune.toml calibration --corner CORNER --at
+hold_code=4,16,27 --at hold_trim=T``, whole circuit, extracted core), the
+master tracks for 200 us and the slave's corner is read at the vtune it
+settles to. The trim is the one the coarse search picks at that corner.
+
+===========  ====  =====  ==========  ===========  ============
+Corner       trim  code   vtune (V)   error (%)    per code (%)
+===========  ====  =====  ==========  ===========  ============
+slow_hot     2     4      0.6049      -6.139
+slow_hot     2     16     0.7054      +1.830       0.664
+slow_hot     2     27     0.9041      +8.430       0.600
+fast_cold    15    4      0.5998      -8.266
+fast_cold    15    16     0.6369      +0.214       0.707
+fast_cold    15    27     0.7032      +6.882       0.606
+===========  ====  =====  ==========  ===========  ============
+
+The per-code figure is over the step from the row above. Before the changes
+above, slow_hot gave 0.797 V and -1.59 % at code 16, and codes 24 and 28
+differed by only 0.16 % because the tune buffer had stopped. At code 27 the
+slow_hot master was still creeping by 0.5 mV over the last 20 us of its
+200 us, and it sits about 100 mV below the buffer's knee.
