@@ -389,6 +389,11 @@ which lowers their |VGS| and lets the output reach 1.005 V at slow_hot and
 1.09 V at fast_cold (DC sweep of the buffer alone, schematic). The 24 pF of
 gates now sit behind 100 kOhm instead of 200 kOhm, for the same 2.7 us.
 
+The wider devices run at two thirds of the overdrive, so the NMOS distort
+more. ``signoff sim signoff/leewaytune.toml thd --corner fast_cold,slow_cold``
+(schematic) gives -73.35 and -73.59 dB at 400 mVppd, against -60 dB and the
+-70 dB stretch goal; the worst corner was -77.4 dB with 8u devices.
+
 In a master-alone run held at slow_hot and stepped through codes 16, 24, 28,
 30 and 31 every 40 us, vtune reached 0.801, 0.882, 0.941 and 0.972 V, and at
 code 31 the buffer was at its knee (hold 44 mV above vtune). This is more
