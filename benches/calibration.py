@@ -49,7 +49,7 @@ def transient(folder, header, netlist, vdd):
 
 * Trapezoidal integration stopped with a time step too small after clock edges, and gear
 * alone at aux decisions. A 1 TOhm shunt on every node gives floating plates a DC path.
-.options method=gear reltol=2e-3 rshunt=1e12
+.options method=gear reltol=2e-3 rshunt=1e12 klu
 
 * supply and bias from the bench
 * The bias pin carries 1 pF of pad and wire. Without it slow_cold stopped at 27.0 us with the
@@ -76,8 +76,12 @@ coutp outp 0 2p
 coutn outn 0 2p
 cvcm vcm 0 1p
 
-.tran 20n {stop} uic
+.tran 5n {stop} 0 5n uic
 .control
+* ngspice drops trtol to 1 in any deck with XSPICE devices, and we put back its default of 7.
+* On the master alone the decision inputs then follow the maximum step, 3 mV off a 2 ns
+* reference at 20 ns and 0.5 mV at 5 ns. trtol 7 with a 20 ns step stopped slow_cold at 25 us.
+set xtrtol=7
 set wr_singlescale
 save v(xtop.vtune) v(ready) {' '.join(f'v({pin})' for pin in CODE_PINS + TRIM_PINS)} i(vsupply)
 run

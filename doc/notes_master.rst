@@ -163,6 +163,19 @@ under 2 % of the detectors' 20 pA leakage budget. The whole transient at tt
 then took 25.3 CPU minutes (``signoff sim signoff/leewaytune.toml calibration
 --corner tt``, schematic).
 
+Time step collapsed at slow_cold with trtol 7
+---------------------------------------------
+
+With ``set xtrtol=7`` (ngspice's own trtol, which it lowers to 1 for XSPICE
+decks) and the bench's 20 ns step, the whole circuit at slow_cold stopped at
+25.017 us with 'timestep too small', 17 ns after a falling clock edge, on
+``ibias`` with the sparse solver and with no cause recorded under KLU. The
+same deck at tt ran to its end in 12.1 CPU minutes. It is the stop of review
+row 32 again, so the circuit's slow corner is still fragile, and trtol only
+decides whether the run gets through. The bench now pairs trtol 7 with a
+5 ns maximum step, which the master-alone sequence bench also needs for
+accuracy (see Simulation speed).
+
 Tone phase lost when a zero crossing meets a clock edge
 -------------------------------------------------------
 

@@ -1,0 +1,290 @@
+Simulation speed
+================
+
+The whole-circuit calibration bench simulates about 400 MOS through 300 clock
+cycles, and every PSP evaluation costs about 13 us. Its CPU time is therefore
+set by the number of time points and the Newton iterations at each. Two
+settings make the points. ngspice lowers trtol from 7 to 1 in any deck with
+XSPICE devices, which the co-simulated logic brings, and the ``.tran`` step of
+20 ns is also the maximum step. Before this work the transient took 32 to 39
+CPU minutes a corner.
+
+The benches that run the same transient for many samples (offset) or long
+records (thd, master) were looked at too. All figures below are from the
+schematic, with the extracted slave core in the whole-circuit runs, as
+``signoff sim`` simulates it.
+
+Master-alone reference
+----------------------
+
+Settings are judged on the master alone, running the calibration's own
+sequence (``make master-sequence``, the ``master_sequence`` bench of
+``runs/master.toml``, tt). The deck holds the bias, the non-overlap clock, the
+master with 13 pF of slave gates on vtune, the aux comparator with its input
+mux and tone lag, and the co-simulated logic with its drivers, as in the top
+level. The main comparator is left out, and its answers are fixed so that the
+fine search walks the code path that tt takes (16, 24, 20, 18, 19). For each
+setting the bench prints the input of every coarse decision (hold minus href
+at the aux latch clock's rising edge) and vtune at every fine latch clock.
+
+The reference uses gear, reltol = 1e-5, abstol = 1e-13, vntol = 1e-7, trtol 1
+and a 2 ns step (535 529 points, 2636 CPU s). It ends at code 19 and trim 8.
+
+.. list-table:: Reference decision inputs (mV)
+   :header-rows: 1
+
+   * - Decision
+     - Coarse 1
+     - Coarse 2
+     - Coarse 3
+     - Coarse 4
+     - Fine 1
+     - Fine 2
+     - Fine 3
+     - Fine 4
+     - Fine 5
+   * - Input
+     - -2.219
+     - 15.765
+     - 7.262
+     - 2.646
+     - 709.47
+     - 776.95
+     - 753.80
+     - 729.91
+     - 734.74
+
+The coarse inputs are hold minus href, the fine ones are vtune.
+
+Settings tried
+--------------
+
+Every run below is one ``signoff sim runs/master.toml master_sequence
+--corner tt`` with the setting named in ``SEQUENCE_SETTINGS``. All use gear and
+the 1 TOhm shunt of the calibration bench. The error is the largest
+difference from the reference over the nine inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - reltol
+     - trtol
+     - Solver
+     - Max step
+     - CPU (s)
+     - Points
+     - Coarse error (mV)
+     - Fine error (mV)
+   * - reference
+     - 1e-5
+     - 1
+     - sparse
+     - 2 ns
+     - 2636
+     - 535 529
+     - 0
+     - 0
+   * - xtrtol7
+     - 2e-3
+     - 7
+     - sparse
+     - 20 ns
+     - 304
+     - 35 339
+     - 0.66
+     - 3.28
+   * - xtrtol7_klu
+     - 2e-3
+     - 7
+     - KLU
+     - 20 ns
+     - 257
+     - 35 330
+     - 0.65
+     - 3.28
+   * - rel1e4_x30_klu
+     - 1e-4
+     - 30
+     - KLU
+     - 20 ns
+     - 752
+     - 82 255
+     - 0.63
+     - 3.27
+   * - x7_klu_max5n
+     - 2e-3
+     - 7
+     - KLU
+     - 5 ns
+     - 389
+     - 76 011
+     - 0.26
+     - 0.47
+
+Three further settings failed. With a 100 ns maximum step and KLU, and with
+reltol = 5e-3 and KLU, the run went to its end but the Icarus shim reported
+'time reversal' at 32.5, 68.5 and 73.5 us, each a few hundred ps after an aux
+decision, where ngspice rejected a step that the logic had already passed. We
+do not trust the logic's state after that, and the bench's error check fails
+on it. With a 50 ns maximum step and the sparse solver the run stopped at
+64.0 us with 'timestep too small' on ``tonep``. abstol = 1e-10 was no faster
+than the default after 4.6 CPU minutes and was stopped.
+
+The inputs depend on the maximum step and on almost nothing else. KLU moves
+no input by more than 5 uV against the sparse solver, and a twentyfold
+tighter reltol with a looser trtol leaves the error where it was. At a 20 ns
+step the fine inputs sit about 3 mV above the reference and the coarse ones
+0.5 to 0.65 mV, at 5 ns the errors shrink to 0.47 and 0.26 mV. The error
+falls roughly in proportion to the step, so the 2 ns reference itself may
+still be a few tenths of a millivolt from the converged value. No setting
+faster than the reference met the 0.2 mV target. Every setting kept the
+sign of every coarse decision, and the nearest to a tie, the first at
+-2.2 mV, moved by at most 0.66 mV.
+
+Whole-circuit runs
+------------------
+
+The calibration bench now sets ``xtrtol=7``, KLU and a 5 ns step and maximum
+step, with its reltol = 2e-3 kept (the master-alone row x7_klu_max5n). Runs of
+``signoff sim signoff/leewaytune.toml calibration --corner CORNER``, against
+the clean-clone CI run of the tree before the change (trtol 1, sparse solver,
+20 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setting
+     - CPU (min)
+     - Code
+     - Trim
+     - Corner error
+   * - tt
+     - before
+     - 32 to 39
+     - 19
+     - 8
+     - -0.577 %
+   * - tt
+     - xtrtol 7, KLU, 20 ns
+     - 12.1
+     - 19
+     - 8
+     - -0.586 %
+   * - tt
+     - xtrtol 7, KLU, 5 ns
+     - 17.3
+     - 19
+     - 8
+     - -0.739 %
+   * - slow_cold
+     - before
+     - 32 to 39
+     - 21
+     - 3
+     - -0.065 %
+   * - slow_cold
+     - xtrtol 7, KLU, 20 ns
+     - stopped at 25.0 us
+     -
+     -
+     -
+   * - slow_cold
+     - xtrtol 7, 20 ns
+     - stopped at 25.0 us
+     -
+     -
+     -
+   * - slow_cold
+     - xtrtol 7, KLU, 5 ns
+     - 16.3
+     - 21
+     - 3
+     - -0.055 %
+
+With trtol 7 and the 20 ns step, slow_cold stopped with 'timestep too small'
+17 ns after a falling clock edge (on ``ibias`` with the sparse solver), which
+is the stop of review row 32 again (see the master notes). The 5 ns step gets
+through and is six times closer to the reference, but the target of 10 CPU
+minutes a corner is not met. The codes and trims are those of the CI run. At
+tt the final vtune came out 2.5 mV lower at 5 ns than at 20 ns (0.7364 V
+against 0.7389 V), about the 2.8 mV by which the master-alone fine inputs
+moved between the two steps, and the corner error moved from -0.586 % to
+-0.739 %. The CI figure at tt therefore carried about +0.16 % from the 20 ns
+step. At slow_cold the corner error moved by 0.01 %.
+
+Over CI this gives about 85 CPU minutes for calibration (about 17 a corner)
+and 64 for offset, so with the other benches unchanged the clean-clone run
+should take about 275 CPU minutes against the 388 measured before, still
+above the 150 budget.
+
+Offset bench
+------------
+
+The offset bench bisects the comparator's trip point over ten transients. The
+operating point charges each detector's coupling capacitor to its input's
+value at t = 0, which left the output detector's gate about 57 mV off its
+periodic level, and the 5 us of the coupling took the first 44 us of each
+run to remove it. The bench now holds both gates at their periodic values at
+t = 0 with ``.ic`` (taken from the AC response at 200 kHz, which the bench
+already runs) and opens the window 20 us earlier at the same phase, so each
+run is 35.87 us instead of 55.87 us. Runs of ``signoff sim
+signoff/leewaytune.toml offset --corner tt --samples 5``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Before (mV)
+     - After (mV)
+     - CPU before (s)
+     - CPU after (s)
+   * - 1
+     - 0.6949
+     - 0.6949
+     - 174
+     - 122
+   * - 2
+     - 1.5379
+     - 1.5379
+     - 175
+     - 109
+   * - 3
+     - -1.7723
+     - -1.7411
+     - 166
+     - 113
+   * - 4
+     - -1.4132
+     - -1.4132
+     - 159
+     - 131
+   * - 5
+     - 1.6317
+     - 1.6317
+     - 155
+     - 113
+
+Sample 3 moved by 0.031 mV, one step of the final bisection. The times are
+wall times of single-threaded runs on a shared machine, 829 s before and
+588 s after for the five samples, so the 30 samples of CI should take about
+64 CPU minutes instead of 90. Starting the
+window 30 us earlier moved sample 1 by 0.11 mV (hand run), and starting it
+40 us earlier by 0.75 mV, because the linear AC response misses the
+follower's large-signal gate charge and the gate then starts about 1.5 mV
+off.
+
+Open
+----
+
+The 0.2 mV target needs a maximum step near 2 ns, which costs about as much
+as the old settings, and a check of the reference itself at 1 ns. A run of the
+reference's tolerances at 5 ns was stopped unfinished after 24 CPU minutes.
+Fewer time points must now come from the circuit: about 45 % of the master's
+points fall in the 16 ns after each clock edge and 31 % are 20 ns steps
+(xtrtol7_klu run).
+
+The thd and master benches were not cut. The master's loop settles with a
+time constant of about 10 us, so its 140 us step run has little to give
+without moving ``overshoot_pct``.
