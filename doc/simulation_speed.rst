@@ -285,6 +285,11 @@ Fewer time points must now come from the circuit: about 45 % of the master's
 points fall in the 16 ns after each clock edge and 31 % are 20 ns steps
 (xtrtol7_klu run).
 
-The thd and master benches were not cut. The master's loop settles with a
+The thd and master benches were not cut. For thd, one period of settling
+and two recorded (``tran 10n 150u 50u 20n`` in place of ``300u 100u``) took
+5.6 minutes against 9.1 at tt, but read -75.39 dB against -81.36 dB
+(``signoff sim signoff/leewaytune.toml thd --corner tt``, extracted slave
+core), so something in the slave still settles after 50 us and the record
+was left as it is. The master's loop settles with a
 time constant of about 10 us, so its 140 us step run has little to give
 without moving ``overshoot_pct``.
