@@ -135,7 +135,7 @@ The inputs depend on the maximum step and on almost nothing else. KLU moves
 no input by more than 5 uV against the sparse solver, and a twentyfold
 tighter reltol with a looser trtol leaves the error where it was. At a 20 ns
 step the fine inputs sit about 3 mV above the reference and the coarse ones
-0.5 to 0.65 mV, at 5 ns the errors shrink to 0.47 and 0.26 mV. The error
+0.5 to 0.65 mV. At 5 ns the errors shrink to 0.47 and 0.26 mV. The error
 falls roughly in proportion to the step, so the 2 ns reference itself may
 still be a few tenths of a millivolt from the converged value. No setting
 faster than the reference met the 0.2 mV target. Every setting kept the
