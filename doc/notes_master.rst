@@ -393,8 +393,10 @@ The reference buffers are now a Miller op-amp of their own (``opamp_ref``)
 with a 10 uA input stage, a 30 uA output stage and 2 pF of compensation, in
 place of ``opamp_int``. As followers with the bank on the output (6.1 pF in
 all) ``opamp_int`` had 32 degrees of phase margin at slow_hot and tt, and
-``opamp_ref`` has 68 and 69 degrees, with 83 and 84 degrees on the 2.4 pF
-decoupling alone (AC of the follower loop, schematic). At slow_hot, code 27,
+``opamp_ref`` has 60 degrees (fast_hot) to 78 degrees (slow_cold) with a
+unity-gain frequency of 3.7 to 6.8 MHz, and 75 to 93 degrees on the 2.4 pF
+decoupling alone (AC of the follower loop from a 5 uA bias source, with the
+input at vref and at vtop, schematic). At slow_hot, code 27,
 the bank's kick at the start of p2 (-16 mV) overshoots by 4.2 mV once and is
 within 10 uV of its final value 250 ns before p2 ends. With ``opamp_int`` it
 rang at ±11 mV with a 200 ns period and was still 0.2 mV off 400 ns into the
@@ -436,3 +438,26 @@ gate current that the slave's strings see in the same proportion.
 +1.76 % there), against -0.38 to -1.28 % before. The replica sees the average
 of vg, which the transfer pulls about 0.5 to 0.9 mV below vrefb, and the bank
 does not see that average.
+
+The integrator loop still holds with the compensation network in it
+(``signoff sim signoff/leewaytune.toml master --corner X``, schematic; the
+bench's loop deck carries the same network and ``opamp_ref``):
+
+==========  ======  =============  ===================
+Corner      pm_deg  overshoot_pct  band_overshoot_pct
+==========  ======  =============  ===================
+tt          77.75   2.38           3.18
+slow_cold   76.66   3.29           4.53
+slow_hot    78.45   1.60           2.01
+fast_cold   77.21   4.69           6.27
+fast_hot    79.71   2.57           3.03
+==========  ======  =============  ===================
+
+The phase margin fell from 96 to 99 degrees, because the network feeds part of
+the output back to the op-amp's reference, and the overshoot rose by 0.1 to
+0.6 points.
+
+Still open: the replica's gate current at fast_hot (see above), the spread of
+0.4 % that a fixed R C leaves over temperature, and the coarse search, whose
+reference bit was sized against the integrator's dynamic error that is now
+cancelled.
