@@ -453,9 +453,9 @@ fast_cold   77.21   4.69           6.27
 fast_hot    79.71   2.57           3.03
 ==========  ======  =============  ===================
 
-The phase margin fell from 96 to 99 degrees, because the network feeds part of
-the output back to the op-amp's reference, and the overshoot rose by 0.1 to
-0.6 points.
+The phase margin was 96 to 99 degrees before. It fell because the network
+feeds part of the output back to the op-amp's reference, and the overshoot
+rose by 0.1 to 0.6 points.
 
 Still open: the replica's gate current at fast_hot (see above), the spread of
 0.4 % that a fixed R C leaves over temperature, and the coarse search, whose
