@@ -457,7 +457,14 @@ The phase margin was 96 to 99 degrees before. It fell because the network
 feeds part of the output back to the op-amp's reference, and the overshoot
 rose by 0.1 to 0.6 points.
 
+The coarse search integrates on 8 pF, where the compensation scales with the
+slower ramp as well. Its reference bit was sized against the dynamic error
+that is now cancelled, so the decision threshold moved up by 0.21 step at tt,
+from 8.384 to 8.599 against the 8.409 it should meet (``edge_error_steps``
+-0.025 before, +0.190 after, search trim 8 both times, ``signoff sim
+runs/master.toml coarse --corner tt``, schematic). The other corners have not
+been run.
+
 Still open: the replica's gate current at fast_hot (see above), the spread of
-0.4 % that a fixed R C leaves over temperature, and the coarse search, whose
-reference bit was sized against the integrator's dynamic error that is now
-cancelled.
+0.4 % that a fixed R C leaves over temperature, the coarse search at the other
+corners, and a whole-circuit calibration with both changes.
