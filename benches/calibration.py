@@ -103,7 +103,7 @@ def held(folder, header, netlist, vdd, code, trim):
     bank = [vdd if (code >> bit) & 1 else 0 for bit in range(5)]
     text = f"""* leewaytune master and slave with the codes held
 {includes(header, netlist, PARENTS)}
-.options method=gear reltol=2e-3 rshunt=1e12
+.options method=gear reltol=2e-3 rshunt=1e12 klu
 
 vsupply vdd 0 {vdd}
 iref 0 ibias 10u
@@ -146,7 +146,8 @@ coutp outp 0 2p
 coutn outn 0 2p
 
 .control
-tran 20n {HOLD_RUN} uic
+* the calibration transient's maximum step, so held and calibrated runs compare
+tran 5n {HOLD_RUN} 0 5n uic
 meas tran tune_early avg v(vtune) from={HOLD_RUN - 40 * CLOCK} to={HOLD_RUN - 20 * CLOCK}
 meas tran tune_late avg v(vtune) from={HOLD_RUN - 20 * CLOCK} to={HOLD_RUN}
 .endc
@@ -163,6 +164,10 @@ def ac(folder, header, netlist, vdd, vtune, trim):
     levels = shorts(trim, vdd)
     text = f"""* leewaytune slave response at the calibrated tune
 {includes(header, netlist, PARENTS)}
+
+* KLU: with the default solver the extracted core's couplings made the sweep about 40 times
+* slower, for the same response within a few ppm.
+.options klu
 
 vsupply vdd 0 {vdd}
 iref 0 ibias 10u

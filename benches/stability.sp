@@ -4,6 +4,10 @@
 .include ../cells/slave_core.spice
 .param vdd=1.2
 
+* KLU: the extracted core's couplings made each AC sweep about 40 times slower with the
+* default solver, for the same response within a few ppm.
+.options klu
+
 * supplies, references and bias
 vdd vdd 0 {vdd}
 vcm vcmsrc 0 {vdd/4}
