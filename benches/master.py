@@ -27,7 +27,7 @@ rload3 vdd ibaux 20k
 LOOP = """xlbr vref lref lref ib3 vdd 0 opamp_ref
 xloa lri lvg loa ib1 vdd 0 opamp_int
 xlcd lout lri cap_cmim w=5.5u l=5.5u
-xlrd lri lref 0 rppd w=0.5u l=288u
+xlrd lri lref 0 rppd w=0.5u l=295u
 xlcg lri 0 cap_cmim w=14.1u l=14.1u
 vbreak lout loa dc 0 ac 1
 xlcint lvg lout cap_cmim w=36.45u l=36.45u

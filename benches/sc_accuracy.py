@@ -18,7 +18,7 @@ LIMIT_PCT = 0.3
 # the bank takes beyond the replica's, and the tune voltage is moved until the two match.
 SETTLE = 5e-6
 WINDOW = 10e-6
-TRIALS = 4
+TRIALS = 6
 LOCK_PCT = 0.05
 VREF_SHARE = 0.2427
 

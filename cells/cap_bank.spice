@@ -53,12 +53,12 @@ xs4 n4 b4 right vss sg13_lv_nmos w=2u l=0.13u ng=1  $ 0.4 ns with 320 fF
 xch left nh cap_cmim w=2.53u l=2.53u
 xsh nh half right vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* coarse reference bit, 0.49 pF
+* coarse reference bit, 0.515 pF
 * With the bank at code 13.5 it makes Csc the poly target less half a trim step, so the search rounds
-* to the nearest step. It is about 50 fF smaller than the capacitor ratio alone asks, because the
-* coarse integration reads about 0.4 step low (the integrator's error as p1 opens and the hold's
-* injection).
-xcr left nr cap_cmim w=18.03u l=18.03u
+* to the nearest step. It is about 25 fF smaller than the capacitor ratio alone asks, because the
+* coarse integration still reads about 0.2 step low with the integrator's ramp compensation (the
+* hold's injection and what the compensation leaves of the integrator's error).
+xcr left nr cap_cmim w=18.48u l=18.48u
 xsr nr cref right vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * switch-side wiring

@@ -37,7 +37,7 @@ xoa vri vg intout ib vdd vss opamp_int
 * lowers the op-amp's reference by the same amount during the ramp, so vg meets vrefb at the end of
 * p1. It passes no DC, so vg keeps its average.
 xcd intout vri cap_cmim w=5.5u l=5.5u  $ 46 fF
-xrd vri vrefb vss rppd w=0.5u l=288u  $ 147 kOhm, 6.8 ns with xcd
+xrd vri vrefb vss rppd w=0.5u l=295u  $ 151 kOhm, 6.9 ns with xcd
 xcg vri vss cap_cmim w=14.1u l=14.1u  $ 0.3 pF, so the output reaches the reference at an eighth only
 xcint vg intout cap_cmim w=36.45u l=36.45u  $ 2 pF, 0.17 V sawtooth; at 1 pF the sampled loop oscillated
 xrn intout rst vg vss sg13_lv_nmos w=1u l=0.13u ng=1
