@@ -105,8 +105,10 @@ def held(folder, header, netlist, vdd, code, trim):
 {includes(header, netlist, PARENTS)}
 .options method=gear reltol=2e-3 rshunt=1e12 klu
 
+* supply and bias, with the bias pin's 1 pF as in the calibration transient
 vsupply vdd 0 {vdd}
 iref 0 ibias 10u
+cibias ibias 0 1p
 ven en 0 {vdd}
 venb enb 0 0
 xbias ibias en enb 0 vcm vref vtop iboa1 iboa2 ibint ibfol ibbt ibbr ibpdo ibpdr ibcmp ibaux pdlevel vdd 0 bias

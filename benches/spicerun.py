@@ -9,6 +9,19 @@ from pathlib import Path
 ROOT = Path.cwd()
 CELLS = ROOT / "cells"
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+# bias block for a master-alone deck, every output it does not feed loaded to vdd
+MASTER_BIAS = """vsupply vdd 0 {vdd}
+iref 0 ibias 10u
+ven en 0 {vdd}
+venb enb 0 0
+xbias ibias en enb vdd vcm vref vtop ib1 ib2 ibint ibfol ibbt ibbr ib3 ibpdr ibcmp ibaux pdlevel vdd 0 bias
+rload1 vdd ibpdr 20k
+rload2 vdd ibcmp 20k
+rload3 vdd ibaux 20k
+rload4 vdd ib1 20k
+rload5 vdd ib2 20k
+rload6 vdd ib3 20k
+"""
 SPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", re.M)
 
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.spicerun import includes, run, signoff_files, values  # noqa: E402
+from benches.spicerun import MASTER_BIAS, includes, run, signoff_files, values  # noqa: E402
 from benches.trimrule import shorts  # noqa: E402
 
 PARENTS = ["rmos", "master"]
@@ -14,18 +14,7 @@ CODE = int(os.environ.get("SIGNOFF_CODE", "16"))
 TRIM = int(os.environ.get("SIGNOFF_TRIM", "8"))
 RUN = 120e-6
 
-BIAS = """vsupply vdd 0 {vdd}
-iref 0 ibias 10u
-ven en 0 {vdd}
-venb enb 0 0
-xbias ibias en enb vdd vcm vref vtop ib1 ib2 ibint ibfol ibbt ibbr ib3 ibpdr ibcmp ibaux pdlevel vdd 0 bias
-rload1 vdd ibpdr 20k
-rload2 vdd ibcmp 20k
-rload3 vdd ibaux 20k
-rload4 vdd ib1 20k
-rload5 vdd ib2 20k
-rload6 vdd ib3 20k
-"""
+BIAS = MASTER_BIAS
 
 SHORTS = """vsh0 sh0 0 {sh0}
 vsh1 sh1 0 {sh1}
