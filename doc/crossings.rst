@@ -37,10 +37,10 @@ corners of ``runs/crossings.toml``.
      - -40, 125
      - wcs
 
-The run below was made on commit 801bf3c, with the extracted slave core, the
-present master and the non-overlap clock with its own inverters
-(``signoff sim runs/crossings.toml startup stability thd noise master`` over
-the six corners, the command of ``make crossings``).
+The run below was made on commit 863a1a4, with the extracted slave core, the
+unit triode devices of 12 um / 7 um, the master's own reference buffers and
+its ramp compensation (``signoff sim runs/crossings.toml startup stability
+thd noise master`` over the six corners, the command of ``make crossings``).
 
 .. list-table::
    :header-rows: 1
@@ -51,35 +51,41 @@ the six corners, the command of ``make crossings``).
      - Where
    * - thd
      - -60 dB
-     - -77.0 dB
+     - -72.9 dB
      - ss_bcs_cold
    * - noise
      - 100 uVrms
-     - 99.0 uVrms
+     - 100.7 uVrms (missed)
      - ss_bcs_hot
    * - OA1, OA2 phase margin
      - 55 degrees
-     - 77.9, 69.4 degrees
-     - fast_hot_low
+     - 78.4, 69.6 degrees
+     - ss_bcs_hot, fast_hot_low
    * - CMFB1, CMFB2 phase margin
      - 45 degrees
-     - 59.2, 56.0 degrees
+     - 53.0, 55.6 degrees
      - fast_hot_low
    * - master phase margin
      - 55 degrees
-     - 96.9 degrees
+     - 73.0 degrees
      - ss_bcs_hot
    * - master overshoot
      - 15 %
-     - 3.77 % at the rule's trim, 4.89 % one trim lower
-     - ss_bcs_cold, ff_wcs_cold
+     - 16.6 % (missed) at the rule's trim
+     - ff_wcs_cold
    * - startup
      - 20 us
-     - 1.03 us
+     - 0.91 us
      - ff_wcs_hot
 
-Every figure is met at all six crossings. Noise at ss_bcs_hot is the closest
-to its limit, 1 % under it. On the earlier tree (commit a21b764, schematic
-core) the master missed at ff_wcs_cold (30.7 %) and ss_bcs_cold (18.1 %),
-with its bench held at trim 8 and before the 200 kOhm low-pass ahead of
-vtune.
+Two figures miss at the crossings, and both are listed in
+``signoff/pending``. Noise at ss_bcs_hot reads 100.7 uVrms, 0.7 % over its
+limit (99.0 uVrms on commit 801bf3c, and 99.3 uVrms at fast_hot_low now).
+The master overshoots by 16.6 % at ff_wcs_cold against 3.77 % on commit
+801bf3c: the wider triode devices raised the master's gain per clock, which
+grows as the NMOS beta, and ff transistors with wcs passives give the highest
+gain. At the five sign-off corners the worst is 13.1 % at fast_cold. The other
+figures hold at all six crossings. On the earlier tree (commit a21b764,
+schematic core) the master missed at ff_wcs_cold (30.7 %) and ss_bcs_cold
+(18.1 %), with its bench held at trim 8 and before the 200 kOhm low-pass
+ahead of vtune.

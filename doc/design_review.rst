@@ -319,52 +319,80 @@ been made is marked as open, and the matching item stands in
        pair with 8 um / 1 um and 4 um / 0.5 um cross-coupled pairs.
        Larger followers and larger or smaller holds were tried and not taken
        (Peak detection and comparison, Split of the offset).
-     - ``offset`` over 30 seeds: 1.13 mV, mean -0.19 mV (was 1.76 mV),
-       with a split into 0.95 mV from the detectors and 0.67 mV from the
-       comparator at the amplitude. Open.
+     - ``offset`` over 30 seeds: 1.13 mV, mean -0.21 mV in the CI run of
+       863a1a4 (was 1.76 mV), with a split into 0.95 mV from the detectors
+       and 0.67 mV from the comparator at the amplitude. At fast_hot
+       (``make offset-fast-hot``) 2.04 mV, mean -1.38 mV. Open.
    * - 34
      - The replica's NMOS (8 um / 28 um) and RQ's (8 um / 4.79 um) do not
        scale with the slave's 8 um / 7 um strings, so the string ratio falls
        from 1.0162 at -40 degC to 1.0041 at 125 degC.
      - serious
-     - Replica and RQ from the unit device, the replica on ``vcm``.
-     - Tracking run at -40, 27 and 125 degC. Open, not built.
+     - Every triode device is the slave's unit, now 12 um / 7 um for tune
+       headroom. The replica has four in series, RQ two in parallel in
+       series with five in parallel. The replica's group sits at the vtop
+       end, where its gate current goes into the buffer and not into vg, and
+       the ladder is turned so that the group is centred on vcm.
+     - ``make tracking`` (code 16, trim 8, tt, commit 863a1a4): string
+       ratio 0.99969, 0.99910 and 0.99897 at -40, 27 and 125 degC, a spread
+       of 0.072 %. Met.
    * - 35
      - The switched-capacitor resistor takes 2.5 % too little charge hot.
        The reference buffers still ring at the end of p2, and about 1.8 % is
        not located.
      - serious
-     - Reference buffers that settle within a phase, and the missing charge
-       found.
-     - Master bench at every corner and codes 4, 16 and 27 within 0.3 %.
-       Open, not built.
+     - The missing charge was the replica's gate current (row 34), and the
+       integrator's dynamic error added a surplus that grew with code and
+       temperature. The reference buffers are a Miller op-amp of their own
+       (60 to 78 degrees with the bank on them), and a high-pass from the
+       integrator's output lowers its reference during the ramp.
+     - ``make sc-accuracy`` (commit 863a1a4): -0.05 to +0.27 % at 14 of the
+       15 corner and code points, +0.310 % at tt, code 27. Open by 0.01 %
+       (sc_accuracy in ``signoff/pending``).
    * - 36
      - The fine search decides on an unsettled tune, and at slow_hot the
        tune runs out of range above code 24, so slow_hot's +2.07 % is a wrong
        decision that lands inside the limit.
      - serious
-     - Tune headroom over every code the search can visit, and fine steps
-       long enough to settle at the slowest corner.
-     - ``settle_mv`` under 1 mV at every corner, and 0.5 to 0.75 % per code
-       at slow_hot and fast_cold. Open, not built.
+     - Wider triode devices and tune-buffer loads give headroom up to code
+       30 at slow_hot. The fine steps are 45 cycles, and ``settle_mv``
+       (vtune's one-clock average over the last 5 us before each fine
+       decision) is printed.
+     - Held codes 4, 16 and 27 (calibration bench, extracted core): 0.66
+       and 0.60 % per code at slow_hot, 0.71 and 0.61 % at fast_cold. Met.
+       ``settle_mv`` (commit 4a46888) is 0.10 to 0.18 mV at four corners
+       and 3.81 mV at slow_hot, where the loop's time constant is about
+       18 us. Open (settle_slow_hot), three attempts in the master notes.
    * - 37
      - The whole-circuit transient takes 28 to 33 CPU minutes a corner and
        ``.ci/run`` 321 CPU minutes, too long for a 2-core machine.
      - serious
-     - Fewer and cleaner edges (row 32), then simulator settings chosen
-       against a tight reference on the master alone.
-     - ``transient_cpu_min`` under 10 and ``.ci/run`` under 150 CPU minutes.
-       The calibration bench prints 33.4 to 38.2 CPU minutes a corner, and
-       the clean-clone ``.ci/run`` of 4ba9eaa took 388 CPU minutes. Open.
+     - trtol 7 with the XSPICE devices, KLU and a 5 ns maximum step, chosen
+       on a master-alone bench of the calibration's sequence against a 2 ns
+       reference. KLU for every AC sweep on the extracted core, and the
+       offset bench's coupling started settled (35.87 us runs instead of
+       55.87 us).
+     - Decision inputs within 0.26 mV (coarse) and 0.47 mV (fine) of the
+       reference, against 0.2 mV. ``transient_cpu_min`` 17.0 to 19.6
+       against 10. The clean-clone ``.ci/run`` of 863a1a4 took 224.8 CPU
+       minutes (388 before) against 150. Open (transient_cpu,
+       ci_cpu_time).
    * - 38
      - The stopband has a floor of -70 to -74 dB at 20 MHz against -80 dB
        for an ideal second order.
      - moderate
-     - Less feed-forward round the output stages, and the floor stated in
-       the datasheet.
-     - AC of the calibrated slave to 50 MHz at every corner. Open.
+     - The calibration bench sweeps to 50 MHz and prints the gain at 1, 10,
+       20 and 50 MHz. The floor comes from the layout. In hand runs of the
+       tt response deck on commit 86338b0 the extracted core read -72.3 dB
+       at 20 MHz and -75.2 dB at 50 MHz, with only its capacitors to ground
+       -74.5 and -91.1 dB, and without the couplings between the first
+       integrator's outputs and the second's (o1n to o2n 51 fF, o1p to o2p
+       46 fF) -74.3 and -79.5 dB. Shielding those wires is not done.
+     - Calibrated slave (commit 4a46888, extracted core): -74.5 to -76.5 dB
+       at 20 MHz and -79.2 to -81.9 dB at 50 MHz over the five corners.
+       Recorded; the floor is stated, not lowered.
    * - 39
      - Calibrated at 125 degC and held at -40 degC the part reads +4.82 %.
      - serious
      - Rows 34 to 36.
-     - Drift run both ways (``make drift-run``). Open.
+     - DRIFT_PLACEHOLDER

@@ -4,48 +4,74 @@ Drift run
 After ready the codes are held and only the master keeps tracking, so a part
 calibrated at one temperature must hold its corner at the other end of the
 range. ``make drift-run`` (``runs/drift.py``) calibrates the whole circuit at
-tt and 1.2 V at -40 and at 125 degC, then holds each run's code and trim at
-the other temperature. The held run closes the master's loop at those codes
-for 200 us with the slave as its load, and measures the slave's corner at
-the mean vtune of the last 20 us (the calibration bench with ``hold_code``
-and ``hold_trim`` set). Every figure is from the extracted slave core.
-
-The calibrations ran on commit 70f1b5f and the held runs with the deck of the
-following commits (the held path's port list mended and its run lengthened
-from 100 to 200 us, after vtune still moved 14 mV in the last 20 us at
-125 degC).
+-40 and at 125 degC for each process (tt at 1.2 V, ss at 1.08 V with wcs
+passives, ff at 1.32 V with bcs passives, as their corners), then holds each
+run's code and trim at the other temperature. The held run closes the
+master's loop at those codes for 200 us with the slave as its load, and
+measures the slave's corner at the mean vtune of the last 20 us (the
+calibration bench with ``hold_code`` and ``hold_trim`` set). Every figure is
+from the extracted slave core, on commit 863a1a4.
 
 .. list-table::
    :header-rows: 1
 
-   * - Calibrated at
+   * - Process
+     - Calibrated at
      - Code
      - Trim
      - Corner there
      - Held at
      - Corner there
-     - vtune move in the last 20 us
-   * - -40 degC
-     - 20
-     - 8
-     - -0.45 %
-     - 125 degC
-     - -1.27 %
-     - 0.99 mV
-   * - 125 degC
-     - 28
-     - 8
-     - +1.53 %
+   * - tt
      - -40 degC
-     - +4.82 %
-     - 0.12 mV
+     - 18
+     - 8
+     - +0.25 %
+     - 125 degC
+     - +0.93 %
+   * - tt
+     - 125 degC
+     - 17
+     - 8
+     - +0.16 %
+     - -40 degC
+     - -0.37 %
+   * - ss
+     - -40 degC
+     - 18
+     - 3
+     - +0.12 %
+     - 125 degC
+     - +0.58 %
+   * - ss
+     - 125 degC
+     - 17
+     - 3
+     - -0.18 %
+     - -40 degC
+     - SS_HELD_COLD
+   * - ff
+     - -40 degC
+     - 17
+     - 15
+     - -0.27 %
+     - 125 degC
+     - +0.21 %
+   * - ff
+     - 125 degC
+     - 14
+     - 15
+     - -1.43 %
+     - -40 degC
+     - -2.13 %
 
-A part calibrated hot and then cooled misses ±4 % by 0.8 %. Held at the hot
-codes, the corner moves by +3.3 % from 125 to -40 degC while the master stays
-locked, so the slave's RC drifts against the master's by more than the 2 %
-that the corner budget gives the master-slave mismatch. Calibrated cold and
-heated, it moves by -0.8 %. rho is 0.144 after the cold calibration and 0.092
-after the hot one. The code of 28 at 125 degC also sits above the 4 to 27
-that the corner runs aim for. The cause is not yet split between the
-replica's and the slave's poly and NMOS shares and the bank's temperature
-coefficient. The item stands in ``signoff/pending`` (drift_run).
+SS_NOTE
+
+Every case that ran stays within ±4 %, and the worst move over the range is
+0.7 % (ff and tt, hot to cold or cold to hot). On commit 70f1b5f, before the
+replica and RQ were built from the unit device and before the
+switched-capacitor changes, tt calibrated at 125 degC read +4.82 % at
+-40 degC and -1.27 % the other way. The master now follows the slave over
+temperature within about 0.7 %. ff calibrated at 125 degC carries the
+fast_hot trim, one step above the rule (``signoff/pending``,
+coarse_fast_hot), into the cold, which is why that row is the widest.

@@ -621,6 +621,79 @@ from 8.384 to 8.599 against the 8.409 it should meet (``edge_error_steps``
 runs/master.toml coarse --corner tt``, schematic). The other corners have not
 been run.
 
-Still open: the replica's gate current at fast_hot (see above), the spread of
-0.4 % that a fixed R C leaves over temperature, the coarse search at the other
-corners, and a whole-circuit calibration with both changes.
+The replica's gate current at fast_hot was taken out of vg by moving the
+replica's NMOS group to the vtop end (Replica did not track the slave over
+temperature). The next section has both changes together.
+
+Replica, range and switched capacitor together
+----------------------------------------------
+
+With the unit triode devices, the turned ladder, the reference buffers and the
+ramp compensation in one tree (commit 4a46888), the whole circuit calibrated
+at every corner (``signoff sim signoff/leewaytune.toml calibration --corner
+CORNER``, extracted core, 5 ns maximum step):
+
+==========  ====  ====  ==========  =========  ==========  ===========
+Corner      Code  Trim  Error (%)   trim_rule  settle_mv   Idd (uA)
+==========  ====  ====  ==========  =========  ==========  ===========
+tt          17    8     +0.010      7.909      0.098       460.2
+slow_cold   18    3     +0.159      3.143      0.180       420.2
+slow_hot    17    3     -0.133      2.440      3.812       433.3
+fast_cold   17    15    -0.244      14.950     0.174       499.3
+fast_hot    14    15    -1.412      13.859     0.130       494.2
+==========  ====  ====  ==========  =========  ==========  ===========
+
+Every corner is within ±1.5 %, but two figures were off. slow_hot's first
+fine decisions came while vtune still moved 3.8 mV in 5 us, and fast_hot
+chose trim 15 where the rule asks for 13.86. The coarse bench (``make
+coarse-decisions``, same commit) put the threshold 0.19 step above the half
+step at tt, 0.035 at slow_cold, 0.14 at slow_hot and 0.47 at fast_cold. The
+compensation had taken away most of the integrator's dynamic error, which the
+coarse reference bit was sized to offset. The bit is now 0.515 pF instead of
+0.49 pF, which moves every threshold down by about 0.2 step. fast_hot's
+coarse run did not finish in time, so its threshold is known only from the
+whole circuit's trim.
+
+``make sc-accuracy`` on the same commit read +0.02 to +0.33 % (tt, code 27,
++0.331 %; slow_hot, code 16, +0.321 %), and fast_hot, code 27, stopped its
+lock search at 0.0503 % unbalance after its four runs. The compensation's
+resistor went from 147 to 151 kOhm (6.9 ns) to centre the error, which the
+network moves by about -0.6 % per ns at tt, and the search now has six runs.
+On commit 863a1a4 (``make sc-accuracy``, schematic) every error but one is
+within 0.3 %:
+
+==========  ==========  ==========  ==========
+Corner      Code 4 (%)  Code 16 (%) Code 27 (%)
+==========  ==========  ==========  ==========
+tt          +0.192      +0.147      +0.310
+slow_cold   -0.048      -0.009      +0.044
+slow_hot    +0.107      +0.267      +0.127
+fast_cold   +0.080      +0.103      +0.074
+fast_hot    +0.264      +0.182      +0.091
+==========  ==========  ==========  ==========
+
+tt at code 27 misses by 0.01 % and stays in ``signoff/pending``
+(sc_accuracy). The resistor moved the errors by only -0.02 to -0.07 %, less
+than the -0.1 % we expected, and the spread of about 0.3 % between slow_cold
+and the hot corners is what a fixed R C leaves when the integrator's GBW
+moves with temperature.
+
+The tracking run on the same commit (``make tracking``, schematic, code 16,
+trim 8) gives a string ratio of 0.99969, 0.99910 and 0.99897 at -40, 27 and
+125 degC, a spread of 0.072 %, with RQ over one 7-unit string at 0.6891 to
+0.6886 and vtune at 0.637, 0.648 and 0.710 V.
+
+Three attempts at slow_hot's settling are recorded. The fine steps went from
+40 to 45 cycles, which left 3.8 mV at slow_hot. A 1 pF integrating capacitor
+ran out of range at slow_hot before the ramp compensation (Tune settling
+before the fine decisions). With the compensation in place, 1 pF (and 7 pF for
+the coarse search) halves the loop's time constant, but the master bench at
+fast_cold then overshot by 34.95 % against 12.99 % with 2 pF (15 % allowed),
+with a phase margin of 69.5 degrees (``signoff sim
+signoff/leewaytune.toml master --corner slow_hot,fast_cold``, schematic). The
+master's gain per clock grows as the NMOS beta, which is 3.95 times higher at
+fast_cold than at slow_hot, so one integrating capacitor cannot give both
+corners a fast and damped loop. A gain that follows the corner (for example
+an integrating capacitor chosen by the trim, which the coarse search already
+ties to the process) is the next step. slow_hot's settle_mv stays in
+``signoff/pending``.

@@ -170,3 +170,32 @@ Neighbouring landings
     RQn and R2p both start on ``o1p`` and their tracks are neighbours, so
     their via pads at the trunk sat 0.18 um apart (M2.b, M3.b). The two
     landings of a net are now joined on metal2 and metal3.
+
+Stopband
+--------
+
+The calibration bench sweeps the calibrated slave to 50 MHz and prints its
+gain against DC at four points. The figures below come from the clean-clone CI
+run of commit 863a1a4 (``signoff run``, calibration bench, extracted core).
+A second-order Butterworth at 200 kHz gives -28.0, -68.0, -80.0 and -96.0 dB
+at the same points.
+
+==========  ==========  ==========  ==========  ==========
+Corner      1 MHz (dB)  10 MHz      20 MHz      50 MHz
+==========  ==========  ==========  ==========  ==========
+tt          -27.90      -66.28      -75.59      -80.29
+slow_cold   -27.85      -66.60      -76.19      -80.08
+slow_hot    -27.98      -65.64      -74.83      -79.18
+fast_cold   -27.89      -66.95      -76.51      -81.88
+fast_hot    -28.14      -65.67      -74.45      -80.89
+==========  ==========  ==========  ==========  ==========
+
+Above about 10 MHz the response flattens. Most of the floor is coupling in the
+layout. In hand runs of the tt response deck on the earlier layout (commit
+86338b0) the extracted core read -72.3 dB at 20 MHz and -75.2 dB at 50 MHz.
+With only its capacitors to ground it read -74.5 and -91.1 dB, and with the
+couplings between the first integrator's outputs and the second's taken out
+(o1n to o2n 51 fF, o1p to o2p 46 fF, o1p to o2n 18 fF) -74.3 and -79.5 dB.
+The schematic core reads -74.5 and -91.6 dB, so the op-amps' own
+feed-forward sets the floor near 20 MHz. Shielding the o1 and o2 wires from
+each other in the layout would lower the 50 MHz figure and is not done yet.

@@ -275,6 +275,24 @@ window 30 us earlier moved sample 1 by 0.11 mV (hand run), and starting it
 follower's large-signal gate charge and the gate then starts about 1.5 mV
 off.
 
+AC sweeps on the extracted core
+-------------------------------
+
+With the default sparse solver an AC sweep of the slave with its extracted
+core took about 0.25 s a point against 5 ms with the schematic core, although
+the extracted netlist only adds 2418 capacitors and 164 poly segments. With
+``.options klu`` the calibration's 470-point response at tt took 3 s instead
+of 115 s, and no magnitude moved by more than 3 ppm (hand runs of the
+calibration bench's response deck). The thd bench spends most of its time in
+the 14 AC sweeps of its tune search, and at tt it now runs in about 1 minute
+against about 8 and reads -79.46 dB either way (``signoff sim
+signoff/leewaytune.toml thd --corner tt``, extracted core, commit 4a46888
+with and without KLU). thd, stability and the calibration's response now use
+KLU. The noise bench keeps the sparse solver, since KLU breaks ``.noise``.
+A transient of the whole circuit to 30 us took 202 s with the extracted core
+and 154 s with the schematic core (old settings), so the extraction costs the
+transient about 30 %.
+
 Open
 ----
 

@@ -8,9 +8,8 @@ at 0, 18 and 36 degrees, and at 18 degrees with the tone started 2.6 us late
 ``signoff sim signoff/leewaytune.toml calibration --corner tt`` and a
 ``tone_deg`` or ``tone_delay_us`` setting.
 
-The runs below were made on commit 801bf3c, with the extracted
-slave core. The 18 degree row is the ``calibration`` row of the clean-clone
-``.ci/run`` of 4ba9eaa, whose circuit is the same.
+The runs below were made on commit 863a1a4 (``make tone-phase-run``), with
+the extracted slave core.
 
 .. list-table::
    :header-rows: 1
@@ -20,34 +19,44 @@ slave core. The 18 degree row is the ``calibration`` row of the clean-clone
      - Trim
      - Ready (us)
      - Corner error
-     - q_fit
+     - settle_mv
    * - 0 degrees
-     - 19
-     - 8
-     - 283.5
-     - -0.578 %
-     - 0.7088
+     - stopped
+     -
+     -
+     -
+     -
    * - 18 degrees
-     - 19
+     - 17
      - 8
-     - 283.5
-     - -0.577 %
-     - 0.7088
+     - 293.5
+     - -0.013 %
+     - 0.093
    * - 36 degrees
-     - 19
+     - 17
      - 8
-     - 283.5
-     - -0.576 %
-     - 0.7088
+     - 293.5
+     - -0.013 %
+     - 0.112
    * - 18 degrees, 2.6 us late
-     - 19
+     - 17
      - 8
-     - 283.5
-     - -0.582 %
-     - 0.7088
+     - 293.5
+     - -0.013 %
+     - 0.134
 
-Every run ended with the same code and trim, so the final vtune and corner
-agree within 0.006 %. On an earlier tree (commit 231bd7a, schematic core) the
+The run with the tone at 0 degrees stopped at 126.012 us with 'timestep too
+small' on node ``clk``, 12 ns after a falling clock edge, so it has no result.
+This is the stop of review row 32 again, now with the faster simulator
+settings (trtol 7, KLU and a 5 ns maximum step) that the calibration bench
+took. On commit 801bf3c, with trtol 1 and a 20 ns step, the same run ended
+at -0.578 %. It stands in ``signoff/pending`` (tone_phase_0).
+
+On commit 801bf3c all four runs ended with code 19 and trim 8, within
+0.006 % of each other (-0.576 to -0.582 %).
+
+The three runs that ended chose the same code and trim and read the same
+corner. On an earlier tree (commit 231bd7a, schematic core) the
 four runs also agreed, at -0.13 % with code 19 and trim 5. The calibration
 bench prints no release times, so where each release fell is not read from
 these runs. The logic bench sweeps the release over every tone phase in 1

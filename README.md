@@ -9,7 +9,7 @@ SystemVerilog sequencer first trims the poly open-loop, then locks the master an
 binary search on the switched capacitor until the slave passes a 200 kHz tone at 1/√2 of its
 amplitude, which holds the corner within ±4 % of 200 kHz. Every block is a first-cut transistor
 circuit, and the whole circuit runs in ngspice with the logic in Icarus through d_cosim. It calibrates
-within ±1.4 % at all five corners (see Results), and the slave core is drawn.
+within ±1.5 % at all five corners (see Results), and the slave core is drawn.
 
 ```
  inp/inn --(1k)---+
@@ -31,62 +31,62 @@ within ±1.4 % at all five corners (see Results), and the slave core is drawn.
 The slave core is drawn (`layout/slave_core.py`, `doc/slave_core_layout.rst`), and every run of the
 main configuration simulates its extracted netlist (capacitance only); the other blocks are schematics.
 The figures below come from the `signoff run signoff/leewaytune.toml` inside a clean-clone `.ci/run`
-of commit 4ba9eaa, with the bench's tone at 18°, unless the row says otherwise. "Extracted" marks
+of commit 863a1a4, with the bench's tone at 18°, unless the row says otherwise. "Extracted" marks
 figures from runs with the extracted core. Whatever is unmet stands in `signoff/pending`, and
 `signoff run` ends SIGNOFF OPEN.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| corner after calibration at tt (`function_tt`) | ±4 % | -0.58 % (code 19, trim 8, ready 283.5 µs), extracted | met |
-| corner after calibration, every corner | ±4 % | -1.32 % worst (fast_hot, code 18, trim 14); slow_cold -0.07 % (21, 3), slow_hot -0.07 % (19, 2), fast_cold +0.01 % (21, 15), extracted | met |
-| ready after en | ≤ 300 µs | 283.5 µs at every corner | met |
-| supply current after ready, tt | ≤ 500 µA | 412.9 µA, extracted | met |
-| THD, 400 mVppd at 20 kHz | ≤ -60 dB | -77.4 dB worst (slow_cold), -81.9 dB best, extracted, at the trim the circuit chooses | met |
-| output noise, 1 kHz to 1 MHz | ≤ 100 µVrms | 97.4 µVrms worst (fast_hot), extracted | met |
-| phase margin, slave op-amps | ≥ 55° | 69.1° worst (OA2, fast_hot), extracted | met |
-| phase margin, slave CMFB loops | ≥ 45° | 55.6° worst (OA2, fast_hot), extracted | met |
-| phase margin, master integrator | ≥ 55° | 96.4° worst (slow_hot) | met |
-| master overshoot after a code step | ≤ 15 % | 4.18 % worst (fast_cold), at the circuit's trim; 5.61 % one trim lower | met |
-| start-up from en, every node at 0 V | ≤ 20 µs | 0.98 µs worst (slow_hot) | met |
-| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | σ 1.13 mV, mean -0.19 mV, all 30 samples run | open |
+| corner after calibration at tt (`function_tt`) | ±4 % | -0.01 % (code 17, trim 8, ready 293.5 µs), extracted | met |
+| corner after calibration, every corner | ±4 % | -1.43 % worst (fast_hot, code 14, trim 15); slow_cold +0.12 % (18, 3), slow_hot -0.18 % (17, 3), fast_cold -0.27 % (17, 15), extracted | met |
+| ready after en | ≤ 300 µs | 293.5 µs at every corner | met |
+| supply current after ready, tt | ≤ 500 µA | 460.2 µA, extracted (499.3 µA at fast_cold) | met |
+| THD, 400 mVppd at 20 kHz | ≤ -60 dB | -73.4 dB worst (fast_cold), -81.3 dB best, extracted, at the trim the circuit chooses | met |
+| output noise, 1 kHz to 1 MHz | ≤ 100 µVrms | 99.1 µVrms worst (fast_hot), extracted | met |
+| phase margin, slave op-amps | ≥ 55° | 69.4° worst (OA2, fast_hot), extracted | met |
+| phase margin, slave CMFB loops | ≥ 45° | 52.4° worst (OA1, fast_hot), extracted | met |
+| phase margin, master integrator | ≥ 55° | 72.6° worst (fast_hot) | met |
+| master overshoot after a code step | ≤ 15 % | 13.1 % worst (fast_cold), at the circuit's trim; 24.7 % one trim lower | met |
+| start-up from en, every node at 0 V | ≤ 20 µs | 0.86 µs worst (slow_hot) | met |
+| detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | σ 1.13 mV, mean -0.21 mV, all 30 samples run (schematic) | open |
 | model yield and agreement | ≥ 99 %, ≤ 2 % | the model is not built | open |
 | logic bench failures, unknown outputs at reset | 0, 0 | 0, 0 (Icarus, `make logic-figures`) | met |
-| routed `cal_ctrl`: violations, slack slow/fast with 5 % derate | 0, ≥ 0 | 0; setup 298.5/299.3 ns, hold 0.60/0.13 ns (`make flow-figures`) | met |
-| slave_core layout (`signoff run signoff/slave_core.toml`) | DRC 0, LVS match | 0 errors, match, 109,940 µm², SIGNOFF PASS | met |
+| routed `cal_ctrl`: violations, slack slow/fast with 5 % derate | 0, ≥ 0 | 0; setup 298.6/299.3 ns, hold 0.51/0.09 ns (`make flow-figures`) | met |
+| slave_core layout (`signoff run signoff/slave_core.toml`) | DRC 0, LVS match | 0 errors, match, 121,212 µm², SIGNOFF PASS | met |
 
-The calibration bench also prints the fitted shape of the slave after calibration: `q_fit` 0.7071 to
-0.7127 and `f0_fit_khz` 197.1 to 200.0 over the five corners (extracted). At every corner the coarse
-search chose the rule's nearest trim step (`trim` against `trim_rule`: tt 8/7.91, slow_cold 3/3.14,
-slow_hot 2/2.44, fast_cold 15/14.95, fast_hot 14/13.86), so thd, noise, stability and master, which
-take that step, run at the trim the circuit chooses. slow_cold also calibrates with the tone at 0° and
-36° (-0.34 % and -0.37 %, code 20, trim 3, `signoff sim` of the same tree, extracted), and tt
-with the tone at 0°, 36° and 2.6 µs late reads -0.58 % each time (`doc/tone_phase_run.rst`). The
-shortest benches at the six crossings of the specification's ranges all meet their rows
-(`doc/crossings.rst`).
+The calibration bench also prints the fitted shape of the slave after calibration (`q_fit` 0.7024 to
+0.7107, `f0_fit_khz` 197.4 to 201.1, extracted) and, for each of the five fine decisions, how far the
+one-clock average of vtune moved in the 5 µs before it (`settle_mv`): 0.09 to 0.18 mV at four
+corners and 3.76 mV at slow_hot, where the master's loop is slowest. The coarse search chose the
+rule's nearest trim step at four corners (`trim` against `trim_rule`: tt 8/7.91, slow_cold 3/3.14,
+slow_hot 3/2.44, fast_cold 15/14.95) and one step high at fast_hot (15/13.86). The calibrated slave's
+stopband reads -65.6 to -67.0 dB at 10 MHz, -74.5 to -76.5 dB at 20 MHz and -79.2 to -81.9 dB at
+50 MHz over the five corners (`doc/notes_slave.rst`, Stopband).
 
-Both comparators latch on their own clock from the logic, half a clock after their preamp is
-enabled, and the non-overlap clock's RC legs drive inverters of our own before any standard cell,
-so no slow ramp reaches a standard cell (`doc/notes_master.rst`, `doc/notes_detection.rst`). The
-offset is still 1.13 mV against 0.9 mV, about 0.95 mV of it from the detectors' followers through a
-hold gain of 0.45, and the attempts are recorded in `doc/notes_detection.rst`.
+The master's replica and RQ are built from the slave's unit triode device (12 µm / 7 µm), and the
+tracking run holds the string ratio within 0.072 % from -40 to 125 °C (`make tracking`). The
+switched-capacitor resistor takes C (vtop - vref) f within -0.05 to +0.27 % at 14 of the 15 corner
+and code points and +0.31 % at tt, code 27 (`make sc-accuracy`, `doc/notes_master.rst`).
+DRIFT_PLACEHOLDER
 
 Runs outside CI, each a make target with its results in `doc/`: the detection sweep
-(`doc/detection_sweep.rst`), the detector and preamp gains (`doc/notes_detection.rst`), the aux
-comparator's lag (`make aux-lag`, `doc/notes_logic.rst`), the crossings (`doc/crossings.rst`), the
-tone-phase run (`doc/tone_phase_run.rst`) and the drift run (`doc/drift_run.rst`). Open items among
-them are listed in `signoff/pending`.
+(`doc/detection_sweep.rst`), the detector and preamp gains and the fast_hot offset
+(`doc/notes_detection.rst`), the aux comparator's lag (`make aux-lag`, `doc/notes_logic.rst`), the
+tracking and switched-capacitor runs (`doc/notes_master.rst`), the crossings (`doc/crossings.rst`),
+the tone-phase run (`doc/tone_phase_run.rst`) and the drift run (`doc/drift_run.rst`). Open items
+among them are listed in `signoff/pending`.
 
 `doc/response_tt.png` and `doc/calibration_tt.png` are drawn by `doc/plots.py` from an earlier tt run
 of the calibration bench (schematic core, before the coarse-search and shape changes), and
 `doc/slave_core_layout.png` by `layout/plot.py`.
 
-Benchmarks (recorded, not gated): the whole-circuit transient from en to 302 µs took 33.4 to 38.2
-CPU minutes a corner (`transient_cpu_min` of the local `signoff sim` runs, extracted core), against a
-goal of 10. The whole `.ci/run` of 4ba9eaa on 8 cores
-took 53.6 minutes (3218 s) from a clean clone with an empty HOME, and 388 CPU minutes (23,209 s user
-and 98 s system), against goals of 30 minutes and 150 CPU minutes. Its spec check alone took
-50.1 minutes (3003 s). On a 2-core machine that CPU time would overrun CI's 120 minutes, so the CPU
-budget is listed in `signoff/pending` as unmet.
+Benchmarks (recorded, not gated): the whole-circuit transient from en to 312 µs took 18.2 to 21.4
+CPU minutes a corner in the CI run (`transient_cpu_min`, extracted core), against a goal of 10
+(`doc/simulation_speed.rst`). The whole `.ci/run` of 863a1a4 on 8 cores took 65.4
+minutes (3923 s) from a clean clone with an empty HOME, while runs outside CI shared the machine, and
+224.8 CPU minutes (13,399 s user and 88 s system), against goals of 30 minutes and 150 CPU minutes.
+The clean-clone run of 4ba9eaa took 388 CPU minutes. On a 2-core machine 225 CPU minutes would still
+overrun CI's 120 minutes, so the CPU budget stays in `signoff/pending` as unmet (ci_cpu_time).
 
 ## Pins
 
