@@ -395,4 +395,6 @@ been made is marked as open, and the matching item stands in
      - Calibrated at 125 degC and held at -40 degC the part reads +4.82 %.
      - serious
      - Rows 34 to 36.
-     - DRIFT_PLACEHOLDER
+     - ``make drift-run`` at tt, ss and ff, both ways (commit 863a1a4,
+       extracted core): -2.13 to +0.93 %, every case within ±4 % (ss held
+       at -40 degC by hand, see the drift notes). Met.

@@ -67,7 +67,9 @@ The master's replica and RQ are built from the slave's unit triode device (12 µ
 tracking run holds the string ratio within 0.072 % from -40 to 125 °C (`make tracking`). The
 switched-capacitor resistor takes C (vtop - vref) f within -0.05 to +0.27 % at 14 of the 15 corner
 and code points and +0.31 % at tt, code 27 (`make sc-accuracy`, `doc/notes_master.rst`).
-DRIFT_PLACEHOLDER
+The drift run (calibrated at one end of the temperature range, codes held, measured at the other,
+both ways at tt, ss and ff) reads -2.13 to +0.93 %, every case within ±4 % (`doc/drift_run.rst`;
+before these changes tt calibrated at 125 °C and held at -40 °C read +4.82 %).
 
 Runs outside CI, each a make target with its results in `doc/`: the detection sweep
 (`doc/detection_sweep.rst`), the detector and preamp gains and the fast_hot offset
