@@ -497,6 +497,13 @@ and vref taken from the ladder (``error_pct``), and also the replica's
 resistance from its own average voltage (vtopb against the average of vg)
 against 1/(f C) (``tuning_pct``). Every ``error_pct`` must lie within 0.3 %.
 
+Note that the deck which picks the trim still builds the replica as the former
+``rmos`` string of 28 units, with one triode device at its low end, and not as
+``rmos_replica``, which the master and the lock deck use. It only chooses the
+trim at which the master is then locked and measured, so the errors below are
+those of the real master, but at a trim that can differ from the one the
+present replica would pick. The figures on commit 863a1a4 were made this way.
+
 Where the charge went
 ~~~~~~~~~~~~~~~~~~~~~
 
