@@ -11,10 +11,12 @@ from benches.trimrule import nearest, trim_rule  # noqa: E402
 PARENTS = ["rmos", "master"]
 
 # The aux comparator reads the hold through its input mux, its preamp on in tick 9 and its latch
-# clocked half a cycle later, as in the circuit.
+# clocked half a cycle later, as in the circuit. The mux's off side carries the tone's lag nodes,
+# which sit at vcm. With them grounded, as at first, the off switches drew about 1.7 nA out of
+# the reset-level hold at fast_hot, where in the circuit they push about 0.8 nA into it.
 AUX = """vastrobe astrobe 0 pwl(0 0 {start} 0 {rise} {vdd} {stop} {vdd} {fall} 0)
 valatch alatch 0 pwl(0 0 {latch} 0 {latch_rise} {vdd} {stop} {vdd} {fall} 0)
-xamux hold href 0 0 0 vdd auxp auxn vdd 0 cmp_mux
+xamux hold href vcm vcm 0 vdd auxp auxn vdd 0 cmp_mux
 xaux auxp auxn astrobe alatch auxout ibaux vdd 0 comparator
 """
 COARSE_CODE = 13
@@ -110,14 +112,15 @@ def decisions(folder, head, vdd, name, timing, trims):
         for bit in range(4):
             sweep.append(f"alter vsh{bit} dc = {0 if (trim >> bit) & 1 else vdd}")
         sweep += [
-            f"tran 10n {timing['read'] + 0.1e-6} uic",
+            f"tran 10n {timing['read'] + 0.5e-6} uic",
             f"meas tran dec{trim} find v({timing['node']}) at={timing['read']}",
             f"meas tran ref{trim} find v({timing['reference']}) at={timing['read']}",
             f"meas tran gap{trim} find v(xm.vg) at={TICK0 + 8.49e-6}",
             f"meas tran base{trim} find v(xm.vrefb) at={TICK0 + 8.49e-6}",
             f"meas tran span{trim} avg v(xm.vtopb) from={timing['release'] + 0.1e-6} to={timing['read'] - 1.3e-6}",
             f"let mv{trim} = 1000*(dec{trim} - ref{trim})",
-            *([f"meas tran out{trim} find v(auxout) at={TICK0 + 9.45e-6}",
+            # The aux latch fires at tick 9.5 and holds until its strobe falls at tick 10.
+            *([f"meas tran out{trim} find v(auxout) at={TICK0 + 9.95e-6}",
                f'echo "{name}_aux_{trim} = $&out{trim}"'] if timing["aux"] else []),
             f"let vg{trim} = 1000*(gap{trim} - base{trim})",
             f"let across{trim} = 1000*(span{trim} - base{trim})",

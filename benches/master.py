@@ -48,7 +48,11 @@ rload7 vdd ibbt 20k
 rload8 vdd ibbr 20k
 """
 
-# Lock at code 16, then 8 LSB (5 %) more bank at 60.5 us.
+# Lock at code 16, then 8 LSB (5 %) more bank at 45.5 us. At slow_hot, the slowest corner, the
+# hold's average over 40 to 45 us is 9 mV above the settled lock and its average 45 us after the
+# step 2.2 mV below the settled level, so the step reads 78 mV where 89 mV settle. A response that
+# does not overshoot still reads near zero, and at the corners that do the loop is 3 to 4 times
+# faster. The windows were 55 and 80 us long, and the bench took 8.5 CPU minutes a corner.
 STEP = """vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 rclk clks clk 100
 xclk clk p1 p1b p2 p2b ps vdd 0 nonoverlap
@@ -61,7 +65,7 @@ vsh1 sh1 0 {sh1}
 vsh0 sh0 0 {sh0}
 vbyp byp 0 0
 vb4 b4 0 {vdd}
-vb3 b3 0 pwl(0 0 60.5u 0 60.502u {vdd})
+vb3 b3 0 pwl(0 0 45.5u 0 45.502u {vdd})
 vb2 b2 0 0
 vb1 b1 0 0
 vb0 b0 0 0
@@ -86,11 +90,11 @@ def step(folder, name, head, vdd, trim):
 {BIAS.format(vdd=vdd)}
 {STEP.format(vdd=vdd, **levels)}
 .control
-tran 10n 140u uic
-meas tran before avg v(hold) from=55u to=60u
-meas tran after avg v(hold) from=135u to=140u
-meas tran peak max v(hold) from=60.5u to=140u
-meas tran vtune_after avg v(vtune) from=135u to=140u
+tran 10n 95u uic
+meas tran before avg v(hold) from=40u to=45u
+meas tran after avg v(hold) from=90u to=95u
+meas tran peak max v(hold) from=45.5u to=95u
+meas tran vtune_after avg v(vtune) from=90u to=95u
 .endc
 .end
 """))

@@ -19,14 +19,17 @@ vout out_source 0 dc {vcm+amp_out} sin({vcm} {amp_out} 200k 0 0 90) ac 1
 rout out_source outn 1k
 cload outn 0 2p
 
-* reset released 1.875 us after the output peak at 22.5 us, holds frozen 10 us later
+* reset released 1.875 us after the output peak at t0 + 2.5 us, holds frozen 10 us later
 * This starts the window midway between an output peak and the next reference
 * peak. The preamp is enabled 0.5 us after the freeze, the latch 0.5 us after that,
 * and the decision is read just before rst rises again 1 us after the preamp.
-vrst rst_source 0 pwl(0 {vdd} 24.375u {vdd} 24.376u 0 35.875u 0 35.876u {vdd})
-vacq acq_source 0 pwl(0 0 24.375u 0 24.376u {vdd} 34.375u {vdd} 34.376u 0)
-vpre pre_source 0 pwl(0 0 34.875u 0 34.876u {vdd} 35.875u {vdd} 35.876u 0)
-vlat lat_source 0 pwl(0 0 35.375u 0 35.376u {vdd} 35.875u {vdd} 35.876u 0)
+* The first run of the bisection starts 20 us (four tone periods) before the window, the
+* others at t0 = 0 (see the coupling capacitors below).
+.param t0=20u
+vrst rst_source 0 pwl(0 {vdd} {t0+4.375u} {vdd} {t0+4.376u} 0 {t0+15.875u} 0 {t0+15.876u} {vdd})
+vacq acq_source 0 pwl(0 0 {t0+4.375u} 0 {t0+4.376u} {vdd} {t0+14.375u} {vdd} {t0+14.376u} 0)
+vpre pre_source 0 pwl(0 0 {t0+14.875u} 0 {t0+14.876u} {vdd} {t0+15.875u} {vdd} {t0+15.876u} 0)
+vlat lat_source 0 pwl(0 0 {t0+15.375u} 0 {t0+15.376u} {vdd} {t0+15.875u} {vdd} {t0+15.876u} 0)
 xrst rst rst_source vdd 0 sg13g2_buf_1
 xrstb rstb rst_source vdd 0 sg13g2_inv_1
 xacq acq acq_source vdd 0 sg13g2_buf_1
@@ -49,7 +52,14 @@ xload decision_b decision vdd 0 sg13g2_inv_1
 * error left on the gate decays with the 5 us of the coupling. Started from the operating point,
 * the output detector's gate sat about 57 mV off its periodic level, so the window waited 44 us.
 * We hold each gate at its periodic value at t = 0, from the AC response at 200 kHz, and the
-* window starts 20 us earlier with the same decisions.
+* window starts 20 us earlier with the same decisions. The AC response misses the follower's
+* large-signal gate charge, so the gate still starts about 1.5 mV off, and a window opened
+* 40 us earlier moved every one of the 30 samples by -0.72 to -0.80 mV. The first run of the
+* bisection therefore keeps the 20 us before its window. The gates' values 20 us into it, at the
+* tone phase of t = 0 in a run with t0 = 0, start every later run, each moved by the AC share of
+* its own amplitude change. Over the 30 samples at tt that moved sigma by 0.001 mV and the mean
+* by -0.036 mV (no sample by more than 0.10 mV). With eight runs in place of ten the 30 samples
+* took 24.7 CPU minutes, where about 64 had been estimated from wall times before.
 .param gate_ref=0 gate_out=0
 .ic v(xref.gate)={gate_ref} v(xout.gate)={gate_out}
 
@@ -75,26 +85,53 @@ set gate_ref = $&gate_ref
 set gate_per_amp = $&gate_per_amp
 
 * bisection kept in shell variables, because every tran opens a new plot
+* Eight runs narrow the 16 mV range to 0.0625 mV.
 * The step is 5 ns, since at 20 ns the peak detection error moved the trip point by
 * 2.5 mV. Halving it again moved the held difference by 0.01 mV.
-save decision vdd
+save decision vdd xref.gate xout.gate
 set flips = 0
-repeat 10
+set first = 1
+set amp0 = 0
+set gate_ref0 = 0
+set gate_out0 = 0
+repeat 8
   let mid = ($low + $high)/2
   set mid = $&mid
-  let gate_out = $mid*$gate_per_amp
-  set gate_out = $&gate_out
+  if $first = 1
+    let gate_out = $mid*$gate_per_amp
+    set gate_out = $&gate_out
+    set start = 20e-6
+    set stop = 35.87e-6
+    set read = 35.865e-6
+    set amp0 = $mid
+  else
+    let gate_out = $gate_out0 + ($mid - $amp0)*$gate_per_amp
+    set gate_out = $&gate_out
+    set gate_ref = $gate_ref0
+    set start = 0
+    set stop = 15.87e-6
+    set read = 15.865e-6
+  end
+  alterparam t0 = $start
   alterparam amp_out = $mid
   alterparam gate_ref = $gate_ref
   alterparam gate_out = $gate_out
   reset
-  tran 5n 35.87u 0 5n
+  tran 5n $stop 0 5n
   let finish = time[length(time) - 1]
-  if finish < 35.865e-6
+  let last = $read - 5e-9
+  if finish < last
     echo "error: the transient stopped before the read"
     quit 1
   end
-  meas tran decision_v find v(decision) at=35.865u
+  meas tran decision_v find v(decision) at=$read
+  if $first = 1
+    meas tran gate_ref_t0 find v(xref.gate) at=20u
+    meas tran gate_out_t0 find v(xout.gate) at=20u
+    set gate_ref0 = $&gate_ref_t0
+    set gate_out0 = $&gate_out_t0
+    set first = 0
+  end
   let level = decision_v - 0.5*v(vdd)[0]
   if level > 0
     set high = $mid
@@ -110,7 +147,7 @@ if $flips = 0
   echo "error: the comparator never read high, offset above +8 mV"
   quit 1
 end
-if $flips = 10
+if $flips = 8
   echo "error: the comparator always read high, offset below -8 mV"
   quit 1
 end

@@ -112,6 +112,9 @@ set trimcode = "$&code"
 print code
 
 * vtune for a 200 kHz corner, bisection
+* Each step needs only the side of 200 kHz that the corner is on, so it reads the gain at 1 kHz and
+* at 200 kHz (ngspice gives one point for 'ac lin 2', so three are asked for): below the -3 dB
+* level at 200 kHz means the corner lies lower. The check after the search sweeps in full.
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = -0.5
 set lo = 0.4
@@ -120,22 +123,15 @@ repeat 13
   let mid = ($lo + $hi)/2
   set midv = "$&mid"
   alter vvt dc = $&mid
-  ac dec 40 1k 2meg
+  ac lin 3 1k 200k
   let hdb = db(v(outp) - v(outn))
-  let g0 = 1e9
-  let f3 = -1
-  meas ac g0 find hdb at=1k
-  let lim = g0 - 3.0103
-  meas ac f3 when hdb=lim
-  if g0 > 1e8
+  let g0 = hdb[0]
+  let g200 = hdb[2]
+  if g0 < -60
     echo "error: the tune search read no DC gain"
     quit 1
   end
-  if f3 < 0
-    echo "error: the tune search found no -3 dB point"
-    quit 1
-  end
-  if f3 < 200k
+  if g200 < g0 - 3.0103
     set lo = "$midv"
   else
     set hi = "$midv"

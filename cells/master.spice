@@ -93,11 +93,12 @@ xf3 fo1 fo1 vdd vdd sg13_lv_pmos w=24u l=1u ng=4  $ low |VGS| keeps xf1 saturate
 xf4 vfol fo1 vdd vdd sg13_lv_pmos w=24u l=1u ng=4
 
 * tune low-pass
-* The replica's gate charge goes into vg, so every step of vtune moves the integrator back by about
-* as much in the same clock (up to 0.95 of it at fast_cold), and the loop rang at half the clock
-* rate for tens of cycles. Behind the resistor the gates take several clocks to follow the hold,
-* and that mode dies out.
-xrv vfol vtune vss rppd w=0.5u l=196u  $ 100 kOhm, 2.7 us with 27 pF
+* With the replica's NMOS at vg, its gate charge moved the integrator back by up to 0.95 of every
+* vtune step in the same clock, and 100 kOhm (2.7 us) here damped the half-clock ringing. At the
+* vtop end the group puts 0.16 to 0.19 pF into vg (AC of the replica), and the 2.7 us lag instead
+* made the loop overshoot 24.7 % one trim low at fast_cold. 20 kOhm keeps some filtering of the
+* buffer's steps with a lag well inside a clock.
+xrv vfol vtune vss rppd w=0.5u l=39.2u  $ 20 kOhm, 0.54 us with 27 pF
 xcv vtune vss cap_cmim w=45u l=45u  $ 3 pF beside about 24 pF of triode gates
 cwfol vfol vss 10f
 .ends master

@@ -89,3 +89,11 @@ figures hold at all six crossings. On the earlier tree (commit a21b764,
 schematic core) the master missed at ff_wcs_cold (30.7 %) and ss_bcs_cold
 (18.1 %), with its bench held at trim 8 and before the 200 kOhm low-pass
 ahead of vtune.
+
+With the tune low-pass cut from 100 to 20 kOhm (master notes, Tune low-pass
+against the loop's damping) and the master bench's 95 us step, the master at
+ff_wcs_cold overshoots by 4.47 % at the rule's trim 3 and by 6.38 % one trim
+lower, with 77.2 degrees of phase margin (``signoff sim runs/crossings.toml
+master --corner ff_wcs_cold``, schematic). That miss is closed. The other
+benches and crossings were not rerun on this tree, so noise at ss_bcs_hot
+stays open.

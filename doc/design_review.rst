@@ -147,9 +147,15 @@ been made is marked as open, and the matching item stands in
        (rho = 0.165) gives 1.03 per clock at fast_cold and rho = 0.18 gives
        1.22, both past the 0.85 that already uses the 15 % overshoot.
      - serious
-     - Open. Size the integrator for 0.85 at fast_cold at the band's top,
-       run the overshoot bench there and recheck settling at slow_hot.
-     - ``master`` at the band's top. Open.
+     - The tune low-pass went from 100 to 20 kOhm, so the loop is an
+       integrator behind a lag well inside a clock, and fast_cold one trim
+       low (4.1 times slow_hot's gain) stays damped. A 1 pF integrator was
+       tried with it and lost the loop at slow_hot (master notes, Tune
+       low-pass against the loop's damping).
+     - ``master`` at every corner, at the rule's trim and one trim lower
+       (``signoff sim``, schematic): overshoot 2.04 to 5.40 %, one trim
+       lower 2.57 to 6.99 % (fast_cold, rho 0.397), against 24.7 % before;
+       4.47 and 6.38 % at ff_wcs_cold. Met. Settling at slow_hot is row 36.
    * - 18
      - The strobe disturbs the holds. The preamp's turn-on lifted both holds
        by 47 mV, and the follower whose input stood at a peak pulled its hold
@@ -193,11 +199,14 @@ been made is marked as open, and the matching item stands in
        integrator during the coarse search for a quarter of the dynamic
        error. The master-alone bench (``make coarse-decisions``) showed the
        old threshold 3.45 steps low at tt (``doc/notes_master.rst``).
-     - Whole circuit with the extracted core (``signoff run``, tone at 18
-       degrees): trim against ``trim_rule`` tt 8 / 7.91, slow_hot 2 / 2.44,
-       fast_cold 15 / 14.95, fast_hot 14 / 13.86, each the rule's nearest
-       step, and slow_cold chose 3 against 3.14. thd, noise, stability and
-       master run at the trim the circuit chooses. Met.
+     - Whole circuit with the extracted core (clean-clone CI of 863a1a4,
+       tone at 18 degrees): trim against ``trim_rule`` tt 8 / 7.91,
+       slow_cold 3 / 3.14, slow_hot 3 / 2.44, fast_cold 15 / 14.95, each
+       the rule's nearest step, and fast_hot 15 / 13.86, 1.14 steps high.
+       Leakage into the frozen reset-level hold at fast_hot makes the last
+       (master notes, Coarse search at fast_hot). Met at four corners, open
+       at fast_hot (coarse_fast_hot), where thd, noise, stability and
+       master run at the rule's trim 14.
    * - 22
      - The fine search's threshold moved over the corners (near -6.5 % at
        fast_cold, +2 % at slow_hot).

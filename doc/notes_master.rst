@@ -704,3 +704,115 @@ corners a fast and damped loop. A gain that follows the corner (for example
 an integrating capacitor chosen by the trim, which the coarse search already
 ties to the process) is the next step. slow_hot's settle_mv stays in
 ``signoff/pending``.
+
+Tune low-pass against the loop's damping
+----------------------------------------
+
+The master bench's second step, one trim below the circuit's, overshot by
+24.7 % at fast_cold and 22.9 % at slow_cold (clean-clone CI of 863a1a4,
+limit 15 %), while slow_hot settled with a time constant of about 18 us at
+its own trim. An AC run of the replica alone (vg held at vref, vtop at the
+ladder, 1 V of AC on vtune, schematic) gives the loop's transconductance
+and the charge that a vtune step puts into vg:
+
+==========  ====  ==========  =============  ============
+Corner      trim  vtune (V)   dI/dvtune      into vg
+==========  ====  ==========  =============  ============
+slow_hot    2     0.789       0.110 uA/V     0.19 pF
+slow_hot    3     0.790       0.102 uA/V     0.19 pF
+fast_cold   15    0.671       0.305 uA/V     0.16 pF
+fast_cold   14    0.650       0.424 uA/V     0.17 pF
+==========  ====  ==========  =============  ============
+
+With the NMOS group at vtop the gate charge that the 100 kOhm low-pass was
+put in for is small against Cint, so the loop is an integrator, Cint over
+dI/dvtune (17.3 us at slow_hot, trim 2, with 2 pF), behind a lag of about
+3.4 us: the 2.7 us of the low-pass and about 0.7 us of follower and sample.
+The two poles of that loop give 12.7 us at slow_hot, where the master bench
+measured 12.4 us from the step's remainder after 30 us. The lag makes
+slow_hot faster, nearer critical damping, and the 4.1 times higher gain of
+fast_cold one trim low leaves that corner underdamped.
+
+Two changes were run on the master bench (``signoff sim
+signoff/leewaytune.toml master --corner X``, schematic, 140 us steps), with
+``settle`` the change of vtune's one-clock average over 40 to 45 us after
+the step, as before a fine decision:
+
+==========  ==================  ========  =============  ===================  ===========
+Corner      Variant             trim      overshoot_pct  band_overshoot_pct   settle (mV)
+==========  ==================  ========  =============  ===================  ===========
+fast_cold   100 kOhm, 2 pF      15 / 14   13.08          24.70                
+slow_cold   100 kOhm, 2 pF      3 / 2     8.20           22.90                
+slow_hot    100 kOhm, 2 pF      2 / 1     1.66           2.51                 1.246
+fast_cold   20 kOhm, 1 pF       15 / 14   5.14           9.42                 0.003
+slow_cold   20 kOhm, 1 pF       3 / 2     3.71           9.56                 0.002
+slow_hot    20 kOhm, 1 pF       2 / 1     1.35           2.12                 0.646
+fast_cold   20 kOhm, 2 pF       15 / 14   5.40           6.99                 0.004
+slow_hot    20 kOhm, 2 pF       2 / 1     1.70           2.49                 1.462
+==========  ==================  ========  =============  ===================  ===========
+
+The first rows are the CI figures, and settle was taken in a separate run.
+With 1 pF the step at slow_hot needed 36 mV more vtune at code 24 (0.789 V
+against 0.753 V), and the whole circuit at slow_hot (``signoff sim
+signoff/leewaytune.toml calibration --corner slow_hot``, extracted core)
+lost the loop in its first fine step: at code 24, vtune climbed from
+0.747 V to 0.957 V over the 45 us without settling, and settle_mv read
+17.5 mV. It still ended at code 16, trim 3, +0.60 %, and fast_cold and
+fast_hot ended at +0.29 % and -1.29 % (trim 15 at both). 1 pF was not kept.
+
+The master now has the 20 kOhm low-pass with 2 pF. The whole circuit then
+calibrates at slow_hot to -0.16 % (code 17, trim 3, settle_mv 3.73, the
+same as before), at tt to -0.007 % (code 17, trim 8) and at fast_cold to
+-0.26 % (code 17, trim 15), with the transient at 14.4 to 17.0 CPU minutes
+on a lightly loaded machine (``signoff sim signoff/leewaytune.toml
+calibration --corner X``, extracted core). slow_hot's settling therefore
+stays in ``signoff/pending``. What it needs is a loop gain that follows the
+NMOS overdrive, which is set by temperature as much as by process, so the
+trim (3 at slow_cold and at slow_hot) cannot choose it.
+
+Coarse search at fast_hot
+-------------------------
+
+The whole circuit at fast_hot keeps choosing trim 15 where the rule asks for
+13.86, and the master-alone coarse bench had said 13 (threshold 13.82). A
+run of the whole circuit to 56 us with the master's nodes saved (hand run of
+the calibration deck at fast_hot, extracted core) shows hold minus href at
+the aux latch of -35.9, -13.3, -5.1 and -1.2 mV at trims 8, 12, 14 and 15,
+so every aux decision kept its bit. The bench read +0.74 mV at trim 14. The
+tone is not the cause: with the tone at zero the circuit read the same to
+0.02 mV.
+
+The difference is leakage into the reset-level hold, which stays frozen for
+the 9 us from the reset's release to the aux decision, while the hold is
+sampled every clock. At fast_hot href rose by 7.8 mV over that time in the
+circuit and fell by 8.2 mV in the bench, whose mux had its off side
+grounded. A DC operating point of the mux alone at fast_hot (a side on at
+0.23 V) puts 0.84 nA into each a-side node with the off side at vcm, while
+VDD feeds 1.9 nA into the mux through the PMOS n-wells, and draws 1.76 nA out
+with the off side at 0 V, through the off NMOS. Single-trim hand runs of the
+coarse deck at trim 14 give hold minus href before the aux preamp turns on,
+and href's drift over the integration:
+
+==============================  ================  ==============
+Mux's off side                  before the kick   href drift
+==============================  ================  ==============
+grounded (the former bench)     -1.0 mV           -8.2 mV
+at vcm, as in the circuit       -15.1 mV          +7.8 mV
+at 0.23 V, near href            -15.1 mV          +7.7 mV
+no mux                          -10.8 mV          +2.6 mV
+==============================  ================  ==============
+
+The coarse bench now ties the mux's off side to vcm, as the circuit does,
+and its aux column is read at tick 9.95, inside the latch's decision (it was
+read at 9.45, 50 ns before the latch fired). ``signoff sim runs/master.toml
+coarse --corner fast_hot`` then gives a threshold of 15.38 and trim 15, as
+the whole circuit chose, and the aux decisions flip between trims 13 and 14
+where the decision level does. Holds of 1.5 pF in place of 0.5 pF moved the
+threshold only to 15.03. Without the drift the decision at trim 14 would be
+about -7 mV before the kick, a threshold near 14.7 and trim 14. The fix
+belongs to href's timing or to its switches: sampling the reset level just
+before the decision (the hold's sample gate now also opens with the reset,
+so this needs its own gate), or NMOS-only switches on href's side, whose
+level stays near vref. It is listed in ``signoff/pending``
+(coarse_fast_hot). The other corners have not been rerun on the changed
+bench.

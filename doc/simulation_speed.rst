@@ -303,7 +303,8 @@ Fewer time points must now come from the circuit: about 45 % of the master's
 points fall in the 16 ns after each clock edge and 31 % are 20 ns steps
 (xtrtol7_klu run).
 
-The thd and master benches were not cut. For thd, one period of settling
+The thd and master benches were not cut in that round (see Benches of CI
+cut, below). For thd, one period of settling
 and two recorded (``tran 10n 150u 50u 20n`` in place of ``300u 100u``) took
 5.6 minutes against 9.1 at tt, but read -75.39 dB against -81.36 dB
 (``signoff sim signoff/leewaytune.toml thd --corner tt``, extracted slave
@@ -311,3 +312,55 @@ core), so something in the slave still settles after 50 us and the record
 was left as it is. The master's loop settles with a
 time constant of about 10 us, so its 140 us step run has little to give
 without moving ``overshoot_pct``.
+
+Benches of CI cut
+-----------------
+
+The clean-clone CI of commit 863a1a4 took 224.8 CPU minutes. Per bench, from
+single runs at tt on a loaded machine: the whole-circuit calibration about
+19 CPU minutes a corner, the master bench 8.5 (507 s), noise 1.9 (114 s), thd
+0.9 (53 s), and the offset bench's 30 samples about 64 (estimated from wall
+times). Four changes cut them without moving a figure of record:
+
+* **Noise.** The tune search ran its 13 operating points and AC sweeps with
+  the sparse solver, because ngspice runs no ``.noise`` with KLU ('Noise
+  simulation is not (yet) supported with option KLU'). ``option sparse`` in
+  the control section switches the solver for the next analysis, so the deck
+  now loads with KLU and turns the sparse solver on just before the noise
+  analysis. Each search step also reads only the gain at 1 kHz and at
+  200 kHz (``ac lin 3 1k 200k``; ngspice gives one point for ``lin 2``), since
+  a bisection needs only the side of 200 kHz that the corner is on. The
+  final check still sweeps in full. At tt the bench took 15.5 CPU seconds
+  against 114, with the same vt (0.652783 V) and noise (81.741 uVrms).
+* **thd and stability.** The same three-point search: thd at tt took 38 s
+  against 53 s and reads -79.46 dB as before, stability 9 s, with every
+  phase margin unchanged to the fourth digit (84.2112, 79.0954, 60.9091 and
+  63.8533 degrees).
+* **Master.** The step runs 95 us in place of 140 us: the code steps at
+  45.5 us, ``before`` is the hold's average over 40 to 45 us and ``after``
+  over 90 to 95 us. At slow_hot, the slowest loop, the hold is then 9 mV
+  above its settled lock and 2.2 mV short of its settled step (hand run of
+  the old 140 us deck with the hold written out), so ``step_mv`` reads
+  78 mV where 89 mV settle. Over the five corners ``overshoot_pct`` moved
+  from 1.66 to 2.10 (slow_hot), 13.08 to 13.31 (fast_cold), 8.20 to 7.70
+  (slow_cold) and by under 0.2 elsewhere, and ``band_overshoot_pct`` by
+  under 1 point (``signoff sim signoff/leewaytune.toml master --corner X``,
+  schematic, before the tune low-pass change of the master notes). The bench
+  took 250 to 271 CPU seconds a corner. ``reltol`` 1e-3 (with or without
+  KLU) halved a step run again, but moved the hold's peak by 1.5 mV at tt,
+  5 points of overshoot on fast_cold's 30 mV band step, so the header's 1e-4
+  stays. A 20 ns print step saved 8 %.
+* **Offset.** Starting every run 40 us before the window instead of 20 us
+  (``.ic`` from the AC response alone) moved all 30 samples by -0.72 to
+  -0.80 mV, as the large-signal gate charge predicts, so sigma stayed at
+  1.14 mV but the mean went from -0.21 to -0.97 mV. That was not taken.
+  Instead the first run of the bisection keeps its 20 us of lead-in, and
+  the coupling gates' values 20 us into it, four tone periods before its
+  window, start every later run 20 us before the window's phase, each
+  moved by the AC share of its own amplitude change. Eight runs narrow the
+  16 mV range to 0.0625 mV. Over the 30 samples at tt (``signoff sim
+  signoff/leewaytune.toml offset --corner tt``) sigma moved from 1.1344 to
+  1.1355 mV and the mean from -0.210 to -0.246 mV, the largest sample moved
+  by 0.10 mV, and the bench took 24.7 CPU minutes. ``reltol`` 1e-3 with KLU
+  stopped sample 3 with a time step too small at 15.378 us, so the
+  tolerances stay.
