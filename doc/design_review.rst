@@ -369,9 +369,11 @@ been made is marked as open, and the matching item stands in
        decision) is printed.
      - Held codes 4, 16 and 27 (calibration bench, extracted core): 0.66
        and 0.60 % per code at slow_hot, 0.71 and 0.61 % at fast_cold. Met.
-       ``settle_mv`` (commit 4a46888) is 0.10 to 0.18 mV at four corners
-       and 3.81 mV at slow_hot, where the loop's time constant is about
-       18 us. Open (settle_slow_hot), three attempts in the master notes.
+       ``settle_mv`` (clean-clone CI of 28c8b92) is 0.13 to 0.33 mV at four
+       corners and 3.73 mV at slow_hot, where the loop's time constant is
+       about 18 us. Open (settle_slow_hot), four attempts in the master
+       notes; the loop's gain is 4.1 times higher at fast_cold one trim low
+       than at slow_hot, and a 1 pF integrator lost the loop at slow_hot.
    * - 37
      - The whole-circuit transient takes 28 to 33 CPU minutes a corner and
        ``.ci/run`` 321 CPU minutes, too long for a 2-core machine.
@@ -382,10 +384,14 @@ been made is marked as open, and the matching item stands in
        offset bench's coupling started settled (35.87 us runs instead of
        55.87 us).
      - Decision inputs within 0.26 mV (coarse) and 0.47 mV (fine) of the
-       reference, against 0.2 mV. ``transient_cpu_min`` 17.0 to 19.6
-       against 10. The clean-clone ``.ci/run`` of 863a1a4 took 224.8 CPU
-       minutes (388 before) against 150. Open (transient_cpu,
-       ci_cpu_time).
+       reference, against 0.2 mV. ``transient_cpu_min`` 14.8 to 18.2
+       against 10 (clean-clone CI of 28c8b92). The noise bench's search on
+       KLU, three-point tune searches, 95 us master steps and a bisection
+       whose later runs start from the first run's coupling (simulation
+       speed notes) took the clean-clone ``.ci/run`` of 28c8b92 to 147.0
+       CPU minutes (8750 s user, 73 s system) and 23.0 minutes on 8 cores,
+       from 224.8 on 863a1a4 and 388 before. CI's budget met;
+       transient_cpu open.
    * - 38
      - The stopband has a floor of -70 to -74 dB at 20 MHz against -80 dB
        for an ideal second order.

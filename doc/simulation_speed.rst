@@ -364,3 +364,14 @@ times). Four changes cut them without moving a figure of record:
   by 0.10 mV, and the bench took 24.7 CPU minutes. ``reltol`` 1e-3 with KLU
   stopped sample 3 with a time step too small at 15.378 us, so the
   tolerances stay.
+
+The clean-clone ``.ci/run`` of commit 28c8b92, with these changes and the
+20 kOhm tune low-pass, took 147.0 CPU minutes (8750 s user and 73 s system)
+and 23.0 minutes of wall time on 8 cores with nothing else running, against
+224.8 CPU minutes on 863a1a4, when runs outside CI shared the machine. The
+calibration transient took 14.8 to 18.2 CPU minutes a corner there
+(``transient_cpu_min``), still above the 10 of its goal, so the five corners
+are about 80 of the 147 minutes. At 147 CPU minutes a 2-core machine needs
+about 74 minutes, inside CI's 120. The margin to the 150 budget is small,
+and the figure moves with the machine's load (the same transient measured
+18.2 to 21.4 minutes while other runs shared the cores).
