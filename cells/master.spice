@@ -69,11 +69,12 @@ cwsampb sampb vss 5f
 cwhold hold vss 20f  $ run to the aux comparator's input mux
 
 * reset-level hold
-* The aux comparator reads the hold against a copy of the integrator's reset level, taken through
-* the same gate onto the same capacitor. The preamp's turn-on kick is then common to both inputs,
-* where against the stiff vref it moved the hold alone, and the integrator's offset cancels.
+* The aux comparator reads the hold against a copy of the integrator's reset level, taken onto the
+* same capacitor. The preamp's turn-on kick is then common to both inputs, where against the stiff
+* vref it moved the hold alone, and the integrator's offset cancels. The reset level sits near
+* vref, so an NMOS alone passes it; a PMOS beside it leaked from its n-well into href, which stays
+* frozen for the 9 us of a coarse decision (+2.6 mV at fast_hot with the mux's share removed).
 xrhn intout rst href vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrhp intout rstb href vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xcrh href vss cap_cmim w=18.2u l=18.2u  $ 0.5 pF, as the hold
 xrhd vss href vss vss sg13_lv_nmos w=4u l=1u ng=1  $ gate load of the follower's input, as on the hold
 cwhref href vss 20f
