@@ -199,14 +199,14 @@ been made is marked as open, and the matching item stands in
        integrator during the coarse search for a quarter of the dynamic
        error. The master-alone bench (``make coarse-decisions``) showed the
        old threshold 3.45 steps low at tt (``doc/notes_master.rst``).
-     - Whole circuit with the extracted core (clean-clone CI of 863a1a4,
+     - Whole circuit with the extracted core (clean-clone CI of 5bf272c,
        tone at 18 degrees): trim against ``trim_rule`` tt 8 / 7.91,
-       slow_cold 3 / 3.14, slow_hot 3 / 2.44, fast_cold 15 / 14.95, each
-       the rule's nearest step, and fast_hot 15 / 13.86, 1.14 steps high.
-       Leakage into the frozen reset-level hold at fast_hot makes the last
-       (master notes, Coarse search at fast_hot). Met at four corners, open
-       at fast_hot (coarse_fast_hot), where thd, noise, stability and
-       master run at the rule's trim 14.
+       slow_cold 3 / 3.14, slow_hot 2 / 2.44, fast_cold 15 / 14.95 and
+       fast_hot 14 / 13.86, each within 0.6 step. On 863a1a4 fast_hot chose
+       15, because leakage from PMOS n-wells into the frozen reset-level
+       hold moved its last decisions; that hold's switches are now NMOS
+       only (master notes, Coarse search at fast_hot). thd, noise,
+       stability and master run at the trim the circuit chooses. Met.
    * - 22
      - The fine search's threshold moved over the corners (near -6.5 % at
        fast_cold, +2 % at slow_hot).
@@ -369,9 +369,10 @@ been made is marked as open, and the matching item stands in
        decision) is printed.
      - Held codes 4, 16 and 27 (calibration bench, extracted core): 0.66
        and 0.60 % per code at slow_hot, 0.71 and 0.61 % at fast_cold. Met.
-       ``settle_mv`` (clean-clone CI of 28c8b92) is 0.13 to 0.33 mV at four
-       corners and 3.73 mV at slow_hot, where the loop's time constant is
-       about 18 us. Open (settle_slow_hot), four attempts in the master
+       ``settle_mv`` (clean-clone CI of 5bf272c) is 0.13 to 0.33 mV at four
+       corners and 1.47 mV at slow_hot, which now chooses trim 2 (3.73 mV
+       at trim 3 on 28c8b92, where the loop's time constant is about
+       18 us). Open (settle_slow_hot), four attempts in the master
        notes; the loop's gain is 4.1 times higher at fast_cold one trim low
        than at slow_hot, and a 1 pF integrator lost the loop at slow_hot.
    * - 37
@@ -389,9 +390,10 @@ been made is marked as open, and the matching item stands in
        KLU, three-point tune searches, 95 us master steps and a bisection
        whose later runs start from the first run's coupling (simulation
        speed notes) took the clean-clone ``.ci/run`` of 28c8b92 to 147.0
-       CPU minutes (8750 s user, 73 s system) and 23.0 minutes on 8 cores,
-       from 224.8 on 863a1a4 and 388 before. CI's budget met;
-       transient_cpu open.
+       CPU minutes and that of 5bf272c to 143.4 (8540 s user, 66 s system)
+       and 22.4 minutes on 8 cores, from 224.8 on 863a1a4 and 388 before.
+       CI's budget met; transient_cpu open (15.0 to 17.6 minutes a
+       corner).
    * - 38
      - The stopband has a floor of -70 to -74 dB at 20 MHz against -80 dB
        for an ideal second order.

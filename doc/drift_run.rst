@@ -81,5 +81,6 @@ replica and RQ were built from the unit device and before the
 switched-capacitor changes, tt calibrated at 125 degC read +4.82 % at
 -40 degC and -1.27 % the other way. The master now follows the slave over
 temperature within about 0.7 %. ff calibrated at 125 degC carries the
-fast_hot trim, one step above the rule (``signoff/pending``,
-coarse_fast_hot), into the cold, which is why that row is the widest.
+fast_hot trim of that commit, one step above the rule, into the cold, which
+is why that row is the widest. The coarse search now picks trim 14 there
+(master notes, Coarse search at fast_hot); the drift run was not repeated.

@@ -809,10 +809,32 @@ coarse --corner fast_hot`` then gives a threshold of 15.38 and trim 15, as
 the whole circuit chose, and the aux decisions flip between trims 13 and 14
 where the decision level does. Holds of 1.5 pF in place of 0.5 pF moved the
 threshold only to 15.03. Without the drift the decision at trim 14 would be
-about -7 mV before the kick, a threshold near 14.7 and trim 14. The fix
-belongs to href's timing or to its switches: sampling the reset level just
-before the decision (the hold's sample gate now also opens with the reset,
-so this needs its own gate), or NMOS-only switches on href's side, whose
-level stays near vref. It is listed in ``signoff/pending``
-(coarse_fast_hot). The other corners have not been rerun on the changed
-bench.
+about -7 mV before the kick, a threshold near 14.7 and trim 14.
+
+href's level stays near vref (0.19 to 0.23 V), so its switches need no
+PMOS. The mux's reset-level branch and its tone side (within 0.1 V of vcm)
+are now NMOS-only, and so is the master's switch onto href. The hold's own
+paths keep their full gates. ``signoff sim runs/master.toml coarse --corner
+X`` on the changed cells (schematic, mux's off side at vcm):
+
+==========  ==========  ===================  ============  =============
+Corner      trim_rule   threshold            search trim   error (step)
+==========  ==========  ===================  ============  =============
+tt          7.909       8.291                8             -0.118
+slow_cold   3.142       3.447                3             -0.194
+slow_hot    2.439       2.380                2             -0.559
+fast_cold   14.950      15.553               15            +0.103
+fast_hot    13.858      14.319               14            -0.040
+==========  ==========  ===================  ============  =============
+
+The error is the threshold against the half step above the rule, where the
+rule's nearest step needs it. Every search trim is within 0.6 step of the
+rule. With the mux changed and the master's PMOS kept, fast_hot read 14.89
+(trim 14, 0.11 step from choosing 15) and tt 8.43. ``make aux-lag`` gives the
+same lag as before, 145 to 178 ns over the corners.
+
+In the clean-clone CI of 5bf272c (whole circuit, extracted core) the search
+chose trim 8, 3, 2, 15 and 14 at tt, slow_cold, slow_hot, fast_cold and
+fast_hot, and the corners ended at -0.002, +0.126, +0.237, -0.264 and
+-1.268 %. At trim 2 slow_hot's loop is faster (rho higher), and its
+``settle_mv`` fell from 3.73 to 1.47 mV, still above 1 mV.

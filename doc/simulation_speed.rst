@@ -374,4 +374,7 @@ calibration transient took 14.8 to 18.2 CPU minutes a corner there
 are about 80 of the 147 minutes. At 147 CPU minutes a 2-core machine needs
 about 74 minutes, inside CI's 120. The margin to the 150 budget is small,
 and the figure moves with the machine's load (the same transient measured
-18.2 to 21.4 minutes while other runs shared the cores).
+18.2 to 21.4 minutes while other runs shared the cores). The run of 5bf272c,
+after the reset-level hold's switch change, took 143.4 CPU minutes (8540 s
+user, 66 s system) and 22.4 minutes, with the transient at 15.0 to 17.6 CPU
+minutes a corner.

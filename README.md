@@ -31,14 +31,14 @@ within ±1.5 % at all five corners (see Results), and the slave core is drawn.
 The slave core is drawn (`layout/slave_core.py`, `doc/slave_core_layout.rst`), and every run of the
 main configuration simulates its extracted netlist (capacitance only); the other blocks are schematics.
 The figures below come from the `signoff run signoff/leewaytune.toml` inside a clean-clone `.ci/run`
-of commit 28c8b92, with the bench's tone at 18°, unless the row says otherwise. "Extracted" marks
+of commit 5bf272c, with the bench's tone at 18°, unless the row says otherwise. "Extracted" marks
 figures from runs with the extracted core. Whatever is unmet stands in `signoff/pending`, and
 `signoff run` ends SIGNOFF OPEN.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| corner after calibration at tt (`function_tt`) | ±4 % | -0.007 % (code 17, trim 8, ready 293.5 µs), extracted | met |
-| corner after calibration, every corner | ±4 % | -1.43 % worst (fast_hot, code 14, trim 15); slow_cold +0.13 % (18, 3), slow_hot -0.16 % (17, 3), fast_cold -0.26 % (17, 15), extracted | met |
+| corner after calibration at tt (`function_tt`) | ±4 % | -0.002 % (code 17, trim 8, ready 293.5 µs), extracted | met |
+| corner after calibration, every corner | ±4 % | -1.27 % worst (fast_hot, code 14, trim 14); slow_cold +0.13 % (18, 3), slow_hot +0.24 % (17, 2), fast_cold -0.26 % (17, 15), extracted | met |
 | ready after en | ≤ 300 µs | 293.5 µs at every corner | met |
 | supply current after ready, tt | ≤ 500 µA | 460.2 µA, extracted (499.3 µA at fast_cold) | met |
 | THD, 400 mVppd at 20 kHz | ≤ -60 dB | -73.4 dB worst (fast_cold), -81.3 dB best, extracted, at the trim the circuit chooses | met |
@@ -46,7 +46,7 @@ figures from runs with the extracted core. Whatever is unmet stands in `signoff/
 | phase margin, slave op-amps | ≥ 55° | 69.4° worst (OA2, fast_hot), extracted | met |
 | phase margin, slave CMFB loops | ≥ 45° | 52.4° worst (OA1, fast_hot), extracted | met |
 | phase margin, master integrator | ≥ 55° | 72.6° worst (fast_hot) | met |
-| master overshoot after a code step | ≤ 15 % | 5.4 % worst (fast_cold), at the circuit's trim; 6.99 % one trim lower (24.7 % on 863a1a4, before the 20 kΩ tune low-pass) | met |
+| master overshoot after a code step | ≤ 15 % | 5.47 % worst (fast_cold), at the circuit's trim; 6.99 % one trim lower (24.7 % on 863a1a4, before the 20 kΩ tune low-pass) | met |
 | start-up from en, every node at 0 V | ≤ 20 µs | 0.86 µs worst (slow_hot) | met |
 | detector and comparator offset, 30 seeds | σ ≤ 0.9 mV | σ 1.14 mV (1.1355), mean -0.25 mV, all 30 samples run (schematic) | open |
 | model yield and agreement | ≥ 99 %, ≤ 2 % | the model is not built | open |
@@ -57,12 +57,13 @@ figures from runs with the extracted core. Whatever is unmet stands in `signoff/
 The calibration bench also prints the fitted shape of the slave after calibration (`q_fit` 0.7024 to
 0.7107, `f0_fit_khz` 197.4 to 201.1, extracted) and, for each of the five fine decisions, how far the
 one-clock average of vtune moved in the 5 µs before it (`settle_mv`): 0.13 to 0.33 mV at four
-corners and 3.73 mV at slow_hot, where the master's loop is slowest. The coarse search chose the
-rule's nearest trim step at four corners (`trim` against `trim_rule`: tt 8/7.91, slow_cold 3/3.14,
-slow_hot 3/2.44, fast_cold 15/14.95) and one step high at fast_hot (15/13.86), where leakage into the
-frozen reset-level hold moves the last decisions (`doc/notes_master.rst`, Coarse search at fast_hot).
-The calibrated slave's stopband reads -65.6 to -67.0 dB at 10 MHz, -74.5 to -76.5 dB at 20 MHz and
--79.2 to -81.9 dB at 50 MHz over the five corners (`doc/notes_slave.rst`, Stopband).
+corners and 1.47 mV at slow_hot, where the master's loop is slowest. The coarse search chose the
+trim within 0.6 step of the rule at every corner (`trim` against `trim_rule`: tt 8/7.91, slow_cold
+3/3.14, slow_hot 2/2.44, fast_cold 15/14.95, fast_hot 14/13.86); on 863a1a4 fast_hot chose 15, until
+the reset-level hold's switches lost their leaking PMOS (`doc/notes_master.rst`, Coarse search at
+fast_hot).
+The calibrated slave's stopband reads -65.5 to -67.0 dB at 10 MHz, -74.1 to -76.5 dB at 20 MHz and
+-78.7 to -81.9 dB at 50 MHz over the five corners (`doc/notes_slave.rst`, Stopband).
 
 The master's replica and RQ are built from the slave's unit triode device (12 µm / 7 µm), and the
 tracking run holds the string ratio within 0.072 % from -40 to 125 °C (`make tracking`). The
@@ -83,13 +84,13 @@ among them are listed in `signoff/pending`.
 of the calibration bench (schematic core, before the coarse-search and shape changes), and
 `doc/slave_core_layout.png` by `layout/plot.py`.
 
-Benchmarks (recorded, not gated): the whole-circuit transient from en to 312 µs took 14.8 to 18.2
+Benchmarks (recorded, not gated): the whole-circuit transient from en to 312 µs took 15.0 to 17.6
 CPU minutes a corner in the CI run (`transient_cpu_min`, extracted core), against a goal of 10
-(`doc/simulation_speed.rst`). The whole `.ci/run` of 28c8b92 on 8 cores took 23.0 minutes (1378 s)
-from a clean clone with an empty HOME, with nothing else running, and 147.0 CPU minutes (8750 s user
-and 73 s system), against goals of 30 minutes and 150 CPU minutes; on a 2-core machine that is about
-74 minutes, inside CI's 120. The clean-clone run of 863a1a4 took 224.8 CPU minutes and that of
-4ba9eaa 388.
+(`doc/simulation_speed.rst`). The whole `.ci/run` of 5bf272c on 8 cores took 22.4 minutes (1345 s)
+from a clean clone with an empty HOME, with nothing else running, and 143.4 CPU minutes (8540 s user
+and 66 s system), against goals of 30 minutes and 150 CPU minutes; on a 2-core machine that is about
+72 minutes, inside CI's 120. The clean-clone runs of 28c8b92, 863a1a4 and 4ba9eaa took 147.0, 224.8
+and 388 CPU minutes.
 
 ## Pins
 
