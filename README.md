@@ -55,7 +55,7 @@ figures from runs with the extracted core. Whatever is unmet stands in `signoff/
 | slave_core layout (`signoff run signoff/slave_core.toml`) | DRC 0, LVS match | 0 errors, match, 121,212 µm², SIGNOFF PASS | met |
 
 The calibration bench also prints the fitted shape of the slave after calibration (`q_fit` 0.7024 to
-0.7107, `f0_fit_khz` 197.4 to 201.1, extracted) and, for each of the five fine decisions, how far the
+0.7109, `f0_fit_khz` 197.7 to 201.1, extracted) and, for each of the five fine decisions, how far the
 one-clock average of vtune moved in the 5 µs before it (`settle_mv`): 0.13 to 0.33 mV at four
 corners and 1.47 mV at slow_hot, where the master's loop is slowest. The coarse search chose the
 trim within 0.6 step of the rule at every corner (`trim` against `trim_rule`: tt 8/7.91, slow_cold
