@@ -92,7 +92,7 @@ print code
 * at 200 kHz (ngspice gives one point for 'ac lin 2', so three are asked for): below the -3 dB
 * level at 200 kHz means the corner lies lower. With the sparse solver throughout, the 13 full
 * sweeps and their operating points took 84 % of the bench's 114 CPU seconds at tt. With KLU for
-* the search and three points a step the bench takes 12 s there, with the same vt and noise.
+* the search and three points a step the bench takes 15.5 CPU s there, with the same vt and noise.
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = -0.5
 set lo = 0.4

@@ -119,8 +119,7 @@ repeat 8
   reset
   tran 5n $stop 0 5n
   let finish = time[length(time) - 1]
-  let last = $read - 5e-9
-  if finish < last
+  if finish < $read
     echo "error: the transient stopped before the read"
     quit 1
   end
