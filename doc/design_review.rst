@@ -6,7 +6,8 @@ worked case, fixed in the plan and is covered by the test or run named
 beside it. A second reading of the plan added rows 15 to 17, and a review of
 the first whole-circuit build added rows 18 to 31, rows 18 to 26 each shown
 by a run and rows 27 to 31 found by reading their fixes. A review of the
-corners build added rows 32 to 39, each shown by a run. The status says
+corners build added rows 32 to 39, each shown by a run, and row 44 comes
+from a review of the master build. The status says
 what has been run so far, all on the schematic. A run named here that has not
 been made is marked as open, and the matching item stands in
 ``signoff/pending``.
@@ -415,3 +416,9 @@ been made is marked as open, and the matching item stands in
      - ``make drift-run`` at tt, ss and ff, both ways (commit 863a1a4,
        extracted core): -2.13 to +0.93 %, every case within ±4 % (ss held
        at -40 degC by hand, see the drift notes). Met.
+   * - 44
+     - A calibration tone left running after ready reaches the output.
+     - moderate
+     - The README's pin table says to stop the tone once ready is high, with
+       both pins at VDD/4.
+     - README pin table. No run of the feed-through is made.

@@ -98,7 +98,7 @@ and 388 CPU minutes.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, -40 to 125 °C |
 | inp, inn | in | signal, 400 mVppd full scale, common mode VDD/4, from 1 kΩ per side |
-| tonep, tonen | in | calibration tone, 400 mVppd, common mode VDD/4, 1 kΩ per side, clk/5 |
+| tonep, tonen | in | calibration tone, 400 mVppd, common mode VDD/4, 1 kΩ per side, clk/5. Stop it once ready is high and hold both pins at VDD/4, because a tone left running reaches the output. |
 | clk | in | 1 MHz CMOS clock |
 | en | in | enable, active high; low resets the logic and powers the blocks down |
 | ibias | in | 10 µA into a diode-connected NMOS |
